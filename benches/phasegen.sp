@@ -1,0 +1,192 @@
+* kerbp phase generator bench
+
+.param tclk=23.36n
+.csparam vh={vddd/2}
+.csparam vlow={0.1*vddd}
+.csparam vhigh={0.9*vddd}
+
+* supplies, logic and phases apart
+vpg vddd 0 {vddd}
+vlog vdde 0 {vddd}
+
+* clock and reset through 50 ohm with 100 ps edges
+vclk clks 0 pulse(0 {vddd} 1n 100p 100p {tclk/2-100p} {tclk})
+rclk clks clk 50
+vrst rsts 0 pwl(0 0 40n 0 40.1n {vddd})
+rrst rsts rst_n 50
+
+xenc clk rst_n ga gb x1 ix1 x2 ix2 run vdde 0 kerbp_encoder
+xpg clk rst_n ga gb x1 ix1 x2 ix2 run
++ p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
++ ca cb clkout vddd 0 kerbp_phasegen
+
+* switch gates of both resonators on every phase line, 0.3 pF each
+cp1 p1 0 0.3p
+cp1b p1b 0 0.3p
+cp2 p2 0 0.3p
+cp2b p2b 0 0.3p
+cp1e p1e 0 0.3p
+cp1eb p1eb 0 0.3p
+cp2e p2e 0 0.3p
+cp2eb p2eb 0 0.3p
+cp1x1 p1x1 0 0.3p
+cp1x1b p1x1b 0 0.3p
+cp1ix1 p1ix1 0 0.3p
+cp1ix1b p1ix1b 0 0.3p
+cp2x2 p2x2 0 0.3p
+cp2x2b p2x2b 0 0.3p
+cp2ix2 p2ix2 0 0.3p
+cp2ix2b p2ix2b 0 0.3p
+crst rst 0 0.3p
+crstb rstb 0 0.3p
+
+* comparator clocks and the output buffer input
+cca ca 0 20f
+ccb cb 0 20f
+cclkout clkout 0 50f
+
+.control
+set num_threads=1
+save clk rst_n run p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1ix1 p2x2 p2ix2 ca cb clkout rst rstb i(vpg) i(vlog)
+tran 50p 205n
+
+* reset holds every phase low
+meas tran reset_phase_max_v max v(p1) from=20n to=40n
+meas tran reset_p2_max_v max v(p2) from=20n to=40n
+meas tran reset_p1x1_max_v max v(p1x1) from=20n to=40n
+meas tran reset_p2x2_max_v max v(p2x2) from=20n to=40n
+let reset_phase_max_v = vecmax(reset_phase_max_v) + 0
+if reset_p2_max_v > reset_phase_max_v
+  let reset_phase_max_v = reset_p2_max_v
+end
+if reset_p1x1_max_v > reset_phase_max_v
+  let reset_phase_max_v = reset_p1x1_max_v
+end
+if reset_p2x2_max_v > reset_phase_max_v
+  let reset_phase_max_v = reset_p2x2_max_v
+end
+print reset_phase_max_v
+
+* edges after the release, two path cycles
+let gaps = vector(16)
+let leads = vector(4)
+let n = 0
+let m = 0
+foreach k 1 2
+  meas tran f1 when v(p1)=$&vh fall=$k td=100n
+  meas tran r1b when v(p1b)=$&vh rise=$k td=100n
+  meas tran f1e when v(p1e)=$&vh fall=$k td=100n
+  meas tran r2 when v(p2)=$&vh rise=$k td=100n
+  meas tran f2b when v(p2b)=$&vh fall=$k td=100n
+  meas tran r2e when v(p2e)=$&vh rise=$k td=100n
+  meas tran f2eb when v(p2eb)=$&vh fall=$k td=100n
+  meas tran f2 when v(p2)=$&vh fall=$k td=100n
+  meas tran r2b when v(p2b)=$&vh rise=$k td=100n
+  meas tran f2e when v(p2e)=$&vh fall=$k td=100n
+  meas tran r1 when v(p1)=$&vh rise=$k td=125n
+  meas tran f1b when v(p1b)=$&vh fall=$k td=125n
+  meas tran r1e when v(p1e)=$&vh rise=$k td=125n
+  meas tran f1eb when v(p1eb)=$&vh fall=$k td=125n
+  let gaps[n] = r2 - f1
+  let gaps[n+1] = f2b - r1b
+  let gaps[n+2] = r2e - f1
+  let gaps[n+3] = f2eb - r1b
+  let gaps[n+4] = r1 - f2
+  let gaps[n+5] = f1b - r2b
+  let gaps[n+6] = r1e - f2
+  let gaps[n+7] = f1eb - r2b
+  let n = n + 8
+  let leads[m] = f1 - f1e
+  let leads[m+1] = f2 - f2e
+  let m = m + 2
+end
+let gap_p1p2_ns = 1e9 * vecmin(gaps[0,3])
+let gap_p2p1_ns = 1e9 * vecmin(gaps[4,7])
+if 1e9 * vecmin(gaps[8,11]) < gap_p1p2_ns
+  let gap_p1p2_ns = 1e9 * vecmin(gaps[8,11])
+end
+if 1e9 * vecmin(gaps[12,15]) < gap_p2p1_ns
+  let gap_p2p1_ns = 1e9 * vecmin(gaps[12,15])
+end
+let gap_max_ns = 1e9 * vecmax(gaps)
+let early_lead_ns = 1e9 * vecmin(leads)
+let early_lead_max_ns = 1e9 * vecmax(leads)
+print gap_p1p2_ns gap_p2p1_ns gap_max_ns early_lead_ns early_lead_max_ns
+
+* sampling instants against the clock edges that end their slots
+meas tran da1 trig v(clk) val=$&vh fall=1 td=100n targ v(p1e) val=$&vh fall=1 td=100n
+meas tran da2 trig v(clk) val=$&vh fall=3 td=100n targ v(p1e) val=$&vh fall=2 td=100n
+meas tran db1 trig v(clk) val=$&vh fall=2 td=100n targ v(p2e) val=$&vh fall=1 td=100n
+meas tran db2 trig v(clk) val=$&vh fall=4 td=100n targ v(p2e) val=$&vh fall=2 td=100n
+let sample_delay_ns = 1e9 * (da1 + da2 + db1 + db2) / 4
+let skew_ps = 1e12 * ((da1 + da2) - (db1 + db2)) / 2
+print sample_delay_ns skew_ps
+
+* comparator clocks, rising after their sampling edge
+meas tran ta when v(ca)=$&vh rise=1 td=125n
+meas tran tb when v(cb)=$&vh rise=1 td=100n
+meas tran sa when v(p2e)=$&vh fall=1 td=125n
+meas tran sb when v(p1e)=$&vh fall=1 td=100n
+meas tran na when v(p1)=$&vh rise=1 td=125n
+meas tran nb when v(p2)=$&vh rise=1 td=100n
+meas tran ua when v(ca)=$&vh fall=1 td=100n
+meas tran ub when v(p2e)=$&vh rise=1 td=100n
+let ca_after_p2e_ns = 1e9 * (ta - sa)
+let cb_after_p1e_ns = 1e9 * (tb - sb)
+let ca_fall_after_p2e_ns = 1e9 * (ua - ub)
+let comparator_budget_ns = 1e9 * (na - ta) + 1
+if 1e9 * (nb - tb) + 1 < comparator_budget_ns
+  let comparator_budget_ns = 1e9 * (nb - tb) + 1
+end
+print ca_after_p2e_ns cb_after_p1e_ns ca_fall_after_p2e_ns comparator_budget_ns
+
+* clkout rises in the middle of p2
+meas tran co when v(clkout)=$&vh rise=1 td=100n
+meas tran cor when v(p2)=$&vh rise=1 td=100n
+let clkout_after_p2_ns = 1e9 * (co - cor)
+print clkout_after_p2_ns
+
+* storage phases, overlap of any two (negative means the closest approach)
+let s1 = (v(p1x1) + v(p1ix1) + abs(v(p1x1) - v(p1ix1))) / 2
+let s2 = (v(p2x2) + v(p2ix2) + abs(v(p2x2) - v(p2ix2))) / 2
+let on1 = v(p1x1) gt $&vh
+let on1i = v(p1ix1) gt $&vh
+let on2 = v(p2x2) gt $&vh
+let on2i = v(p2ix2) gt $&vh
+let both = on1 * on1i + on2 * on2i + (on1 + on1i) * (on2 + on2i)
+let overlap = integ(both)
+let overlap_ns = 1e9 * vecmax(overlap)
+meas tran g1 when s1=$&vh fall=1 td=100n
+meas tran g2 when s2=$&vh rise=1 td=100n
+meas tran g3 when s2=$&vh fall=1 td=125n
+meas tran g4 when s1=$&vh rise=1 td=125n
+let storage_overlap_ns = -1e9 * (g2 - g1)
+if -1e9 * (g4 - g3) > storage_overlap_ns
+  let storage_overlap_ns = -1e9 * (g4 - g3)
+end
+if overlap_ns > 0
+  let storage_overlap_ns = overlap_ns
+end
+print storage_overlap_ns
+
+* slowest 10-90% edge on the loaded phase lines
+let edges = vector(12)
+let n = 0
+foreach line p1 p1b p1e p1eb p1x1 p2ix2
+  meas tran er trig v($line) val=$&vlow rise=1 td=100n targ v($line) val=$&vhigh rise=1 td=100n
+  meas tran ef trig v($line) val=$&vhigh fall=1 td=100n targ v($line) val=$&vlow fall=1 td=100n
+  let edges[n] = er
+  let edges[n+1] = ef
+  let n = n + 2
+end
+let edge_max_ps = 1e12 * vecmax(edges)
+print edge_max_ps
+
+* supply over two path cycles, phases and logic apart
+meas tran ipg avg i(vpg) from=106n to=152.72n
+meas tran ilog avg i(vlog) from=106n to=152.72n
+let supply_uw = -1e6 * (ipg + ilog) * $&vh * 2
+let logic_uw = -1e6 * ilog * $&vh * 2
+print supply_uw logic_uw
+.endc
+.end

@@ -1,0 +1,1 @@
+"""kerbp measurements and behavioural loop."""

@@ -1,0 +1,29 @@
+* kerbp bias
+
+.subckt kerbp_bias ibias ibn1 ibn2 vcmi vdda vss
+* input diode for the IBIAS current, 5 uA/um as in the OTA mirrors
+xin ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PMOS mirror, long for output resistance
+xpfeed pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdiode pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout1 ibn1 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout2 ibn2 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input-pair replica, a quarter-volt below it for the OTA tail
+xrsrc replica pbias vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdiode replica replica rtail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrres rtail vss vss sky130_fd_pr__res_high_po w=0.35 l=24
+
+* unity-gain buffer for VCMI
+xbtail btail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+xbina bmirror replica btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbinb vcmi vcmi btail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbla bmirror bmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xblb vcmi bmirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VCMI decoupling, bottom plates on vss
+xdec1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xdec2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xdec3 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends kerbp_bias
