@@ -84,7 +84,9 @@ vsrefn vrefn_s 0 0.50
 rsrefn vrefn_s vrefn 10
 vscm vcm_s 0 0.80
 rscm vcm_s vcm 10
-ibias ibias 0 10u
+* 10 uA into the IBIAS pin from a high-impedance source
+ibias vdda_s ibias 10u
+rbias vdda_s ibias 10meg
 * 42.8 MHz clock, 100 ps edges, 50 ohm
 vclk clk_s 0 pulse(0 {{vddd}} {SLOT / 2:.6e} 100p 100p {SLOT / 2 - 100e-12:.6e} {SLOT:.6e})
 rclk clk_s clk 50

@@ -33,95 +33,95 @@ xbpn2 vrp2 xpn2 gpn2 ibn2 vbp2 vbpc2 vdd 0 kerbp_boost_p
 cl2p outp2 0 1.1p
 cl2n outn2 0 1.1p
 
-* differential input around vcmi, swept in DC
-vdif1 dif1 0 0
-vdif2 dif2 0 0
-binp1 ip1 0 v=v(vcmi)+0.5*v(dif1)
-binn1 in1 0 v=v(vcmi)-0.5*v(dif1)
-binp2 ip2 0 v=v(vcmi)+0.5*v(dif2)
-binn2 in2 0 v=v(vcmi)-0.5*v(dif2)
-
-* common-mode servo through 1 TH, in place of the switched-capacitor refresh
+* DC servos through 1 TH: the inputs move until the differential output
+* reaches its target, and the common-mode node holds the output common
+* mode at vcm. The inductors are open at the 10 Hz measurement point.
+vtgt1 tgt1 0 0
+vtgt2 tgt2 0 0
+bsvp1 svp1 0 v=v(vcmi)+0.5*(v(tgt1)-v(outp1)+v(outn1))
+bsvn1 svn1 0 v=v(vcmi)-0.5*(v(tgt1)-v(outp1)+v(outn1))
+bsvp2 svp2 0 v=v(vcmi)+0.5*(v(tgt2)-v(outp2)+v(outn2))
+bsvn2 svn2 0 v=v(vcmi)-0.5*(v(tgt2)-v(outp2)+v(outn2))
+lsvp1 svp1 ip1 1t
+lsvn1 svn1 in1 1t
+lsvp2 svp2 ip2 1t
+lsvn2 svn2 in2 1t
 bsvc1 svc1 0 v=max(0.3,min(1.3,v(ibn1)+2*(0.5*(v(outp1)+v(outn1))-0.8)))
 bsvc2 svc2 0 v=max(0.3,min(1.3,v(ibn2)+2*(0.5*(v(outp2)+v(outn2))-0.8)))
 lsvc1 svc1 cm1 1t
 lsvc2 svc2 cm2 1t
-.nodeset v(cm1)=0.75 v(ibn1)=0.75 v(cm2)=0.75 v(ibn2)=0.75
+.nodeset v(outp1)=0.8 v(outn1)=0.8 v(cm1)=0.75 v(ibn1)=0.75
+.nodeset v(outp2)=0.8 v(outn2)=0.8 v(cm2)=0.75 v(ibn2)=0.75
+
+* differential test signal through 1 F
+vac1 ac1 0 dc 0 ac 1
+vac2 ac2 0 dc 0 ac 1
+cinp1 ac1 ip1 1
+cinp2 ac2 ip2 1
 
 .control
 set num_threads=1
 option klu
-* tight tolerances, because the gain comes from the slope of the DC transfer
-option reltol=1e-6 vntol=1e-10 abstol=1e-15
+
+* output levels per side, coarse inside the expected swing
+let levels = vector(8)
+let levels[1] = 0.2
+let levels[2] = 0.3
+let levels[3] = 0.4
+let levels[4] = 0.45
+let levels[5] = 0.5
+let levels[6] = 0.55
+let levels[7] = 0.6
 
 * keep the loop state in the constants plot, ahead of every analysis
-let crossing = 0
-let centre = 0
+let sides = vector(2)
+let count = 0
 let k = 0
-let side = 0
+let last_good = 0
+let last_gain = 0
+let done = 0
+let target = 0
+let level = 0
 let swing1_mv = 0
 let swing2_mv = 0
 
 foreach ota 1 2
-  * find the input offset with a coarse sweep
-  dc vdif$ota -10m 10m 20u
-  let out = v(outp$ota) - v(outn$ota)
-  let dif = v(dif$ota)
-  let k = 0
-  while k < length(out) - 1
-    if out[k] < 0
-      if out[k+1] >= 0
-        let crossing = dif[k] - out[k] * (dif[k+1] - dif[k]) / (out[k+1] - out[k])
+  let count = 0
+  foreach sign 1 -1
+    let k = 0
+    let last_good = 0
+    let last_gain = 0
+    let done = 0
+    while k < length(levels)
+      if done = 0
+        let level = levels[k]
+        let target = 2 * $sign * level
+        alter vtgt$ota dc = $&target
+        ac lin 1 10 10
+        let gain = db(mag((v(outp$ota)-v(outn$ota))/(v(ip$ota)-v(in$ota))))
+        echo OTA$ota side $sign level $&level V gain $&gain dB
+        if gain >= 60
+          let last_good = level
+          let last_gain = gain
+        else
+          * interpolate the 60 dB point between the last two levels
+          if k > 0
+            let last_good = levels[k-1] + (level-levels[k-1])*(last_gain-60)/(last_gain-gain)
+          end
+          let done = 1
+        end
       end
+      let k = k + 1
     end
-    let k = k + 1
-  end
-  echo OTA$ota input offset $&crossing V
-
-  * sweep finely around it and take the slope
-  let lo = crossing - 0.5m
-  let hi = crossing + 0.5m
-  dc vdif$ota $&lo $&hi 0.25u
-  let out = v(outp$ota) - v(outn$ota)
-  let gain = db(abs(deriv(out) / deriv(v(dif$ota))))
-
-  * walk out from the centre on each side while the gain holds 60 dB
-  let centre = 0
-  let k = 0
-  while k < length(out) - 1
-    if out[k] < 0
-      if out[k+1] >= 0
-        let centre = k
-      end
-    end
-    let k = k + 1
-  end
-  let k = centre
-  while k < length(out) - 1
-    if gain[k+1] < 60
-      break
-    end
-    let k = k + 1
-  end
-  let upper = 0.5 * out[k]
-  let k = centre
-  while k > 0
-    if gain[k-1] < 60
-      break
-    end
-    let k = k - 1
-  end
-  let lower = -0.5 * out[k]
-  echo OTA$ota 60 dB swing: $&upper V above vcm, $&lower V below, gain at centre $&gain[$&centre] dB
-  let side = upper
-  if lower < upper
-    let side = lower
+    let sides[count] = last_good
+    let count = count + 1
   end
   if $ota = 1
-    let swing1_mv = 1000 * side
+    let swing1_mv = 1000 * vecmin(sides)
   else
-    let swing2_mv = 1000 * side
+    let swing2_mv = 1000 * vecmin(sides)
   end
+  alter vtgt$ota dc = 0
 end
 
 print swing1_mv

@@ -27,8 +27,8 @@ xinp xpn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35
 xinn xpp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
 
 * PMOS current sources
-xsrcp xpp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=252 l=0.5 nf=63 ad=35.96 as=38.28 pd=25.98 ps=27.14
-xsrcn xpn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=252 l=0.5 nf=63 ad=35.96 as=38.28 pd=25.98 ps=27.14
+xsrcp xpp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=17.4 ps=25.98
+xsrcn xpn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=17.4 ps=25.98
 
 * PMOS cascodes
 xcpp outp gpp xpp vdda sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=3.48 ps=24.06

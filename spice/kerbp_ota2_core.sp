@@ -27,8 +27,8 @@ xinp xpn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.0
 xinn xpp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16
 
 * PMOS current sources
-xsrcp xpp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=156 l=0.5 nf=39 ad=22.04 as=24.36 pd=19.02 ps=20.18
-xsrcn xpn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=156 l=0.5 nf=39 ad=22.04 as=24.36 pd=19.02 ps=20.18
+xsrcp xpp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=148 l=0.5 nf=37 ad=20.88 as=23.2 pd=18.44 ps=19.6
+xsrcn xpn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=148 l=0.5 nf=37 ad=20.88 as=23.2 pd=18.44 ps=19.6
 
 * PMOS cascodes
 xcpp outp gpp xpp vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9

@@ -59,7 +59,9 @@ def sweep(device, process, temp, folder):
     path = os.path.join(folder, f"{device}_{process}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or not os.path.exists(output):
         sys.exit(f"ngspice failed on {device} at {process}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     data = np.loadtxt(output, skiprows=1)
