@@ -42,41 +42,11 @@ cclkout clkout 0 20f
 
 .control
 set num_threads=1
-save v(xdut.vcmi) v(xdut.xres1.sp) v(xdut.xres1.sn) v(xdut.r1p) v(xdut.r1n) v(xdut.xres2.sp) v(xdut.xres2.sn) v(xdut.r2p) v(xdut.r2n)
+save v(clk) v(xdut.vcmi) v(xdut.xres1.sp) v(xdut.xres1.sn) v(xdut.r1p) v(xdut.r1n) v(xdut.xres2.sp) v(xdut.xres2.sn) v(xdut.r2p) v(xdut.r2n)
 run
-* common modes of both OTAs and the bias
-let cm_in1 = (v(xdut.xres1.sp) + v(xdut.xres1.sn)) / 2
-let cm_out1 = (v(xdut.r1p) + v(xdut.r1n)) / 2
-let cm_in2 = (v(xdut.xres2.sp) + v(xdut.xres2.sn)) / 2
-let cm_out2 = (v(xdut.r2p) + v(xdut.r2n)) / 2
-let bias = v(xdut.vcmi)
-* targets: the output common modes go to VCM, the input common modes to VCMI,
-* and VCMI to its final value, which must lie in its design window
-let vcmi_end = bias[length(bias) - 1]
-let target_bias = vcmi_end
-let target_cm_in1 = vcmi_end
-let target_cm_in2 = vcmi_end
-let target_cm_out1 = 0.8
-let target_cm_out2 = 0.8
-* last time any of them lies 10 mV or more from its target
-let last = 0
-foreach name bias cm_in1 cm_out1 cm_in2 cm_out2
-  let wave = $name
-  let target = target_$name
-  let away = abs(wave - target) ge 0.01
-  let stamp = away * time
-  if vecmax(stamp) gt last
-    let last = vecmax(stamp)
-  end
-  let final = wave[length(wave) - 1]
-  echo "$name ends at $&final V, target $&target V"
-end
-* a VCMI outside its window never counts as settled
-if vcmi_end lt 0.85 or vcmi_end gt 1.15
-  echo "VCMI ends at $&vcmi_end V, outside 0.85 to 1.15 V"
-  let last = time[length(time) - 1]
-end
-let settle_ns = last * 1e9
-print settle_ns
+* benches/startup_post.py reads the levels just before each falling CLK edge
+* and prints settle_ns
+set filetype=binary
+write startup.raw v(clk) v(xdut.vcmi) v(xdut.xres1.sp) v(xdut.xres1.sn) v(xdut.r1p) v(xdut.r1n) v(xdut.xres2.sp) v(xdut.xres2.sn) v(xdut.r2p) v(xdut.r2n)
 .endc
 .end

@@ -22,15 +22,18 @@ booster cells. The booster references are set by a kit poly resistor carrying
 
 The common-mode loop drives the whole NMOS sink pair. Capacitor pair a senses
 the outputs in p1 and is refreshed between vcm and the ibn diode voltage in
-p2, and pair b does the opposite. The phase generator must therefore keep p1
-and p2 running while rst is asserted, or the output common mode will not
-settle during reset.
+p2, and pair b does the opposite. The OTA's p1/p2 ports are driven by
+``kerbp_cmclk``, which runs from CLK while rst is asserted and follows p1 and
+p2 once running, so that the output common mode settles during reset.
 
 ``kerbp_bias`` mirrors the 10 uA IBIAS current into 10 uA for each OTA's ibn
 pin. It also makes VCMI as one input-pair VGS (replica at the same current
 density) plus 0.25 V, so the OTA tail keeps its headroom as the threshold
-moves. A unity-gain buffer drives VCMI, which is decoupled inside the cell by
-2.5 pF of MIM. The block has no zero-current state, because every current is
+moves. A unity-gain buffer with an 80 uA tail drives VCMI, which is decoupled
+inside the cell by 2.5 pF of MIM. In reset VCMI also holds every summing-side
+plate of both resonators, about 22 pF in all, so the tail is sized for the
+start-up slew: VCMI is within 10 mV of its final value about 0.45 us from the start of the supply ramp at tt
+(``startup``). The block has no zero-current state, because every current is
 mirrored from the external IBIAS source.
 
 Sizes

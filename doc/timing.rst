@@ -112,6 +112,14 @@ Encoder and phase generator ports
      - supply
      - digital supply and ground
 
+``kerbp_cmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddd vss`` makes the OTAs' CMFB
+clocks. In reset (rst high) c1 and c2 are non-overlapping phases of CLK from a
+cross-coupled NOR pair; once running, an AOI22 per line selects p1 and p2, so
+that the CMFB capacitors switch two gate delays after the phase edges.
+
+``kerbp_outbuf`` holds the kit latches that copy each decision for RES2 and the
+``buf_2`` drivers of DOUTA, DOUTB and CLKOUT.
+
 The subcircuit lines are::
 
    kerbp_encoder clk rst_n ga gb x1 ix1 x2 ix2 run vddd vss

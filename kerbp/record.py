@@ -52,3 +52,26 @@ def average_power(time, pairs, start, stop):
     for volts, amps in pairs:
         total += np.asarray(volts)[keep] * np.asarray(amps)[keep]
     return np.trapezoid(total, t) / (t[-1] - t[0])
+
+
+def settled_from(instants, waves, targets, tolerance):
+    """First instant from which every wave stays within tolerance of its target.
+
+    instants are strobe times (one clock phase, so that switching ripple is
+    not read as a level), waves the levels at those instants, one row each.
+    Raises RecordError if a wave is still away from its target at the last
+    instant, since the record then does not show it settled.
+    """
+    instants = np.asarray(instants, dtype=float)
+    waves = np.atleast_2d(np.asarray(waves, dtype=float))
+    targets = np.asarray(targets, dtype=float).reshape(-1, 1)
+    if waves.shape[1] != instants.size or targets.shape[0] != waves.shape[0]:
+        raise RecordError("levels, targets and instants do not match")
+    if instants.size == 0:
+        raise RecordError("no strobe instant in the record")
+    away = np.any(np.abs(waves - targets) >= tolerance, axis=0)
+    if away[-1]:
+        raise RecordError("a level is still away from its target at the end of the record")
+    if not away.any():
+        return instants[0]
+    return instants[np.flatnonzero(away)[-1] + 1]

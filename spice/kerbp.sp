@@ -11,27 +11,22 @@ xenc clk rst_n ga gb x1 ix1 x2 ix2 run vddd vss kerbp_encoder
 xphase clk rst_n ga gb x1 ix1 x2 ix2 run
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
 + ca cb clko vddd vss kerbp_phasegen
+xcmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddd vss kerbp_cmclk
 
 * Resonators
 xres1 vinp vinn r1p r1n qa qab qb qbb trim3 trim2 trim1 trim0 vrefp vrefn vcm vcmi ibn1
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
-+ vdda vddd vss kerbp_res1
++ c1 c1b c2 c2b vdda vddd vss kerbp_res1
 xres2 r1p r1n r2p r2n da2 da2b db2 db2b vrefp vrefn vcm vcmi ibn2
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
-+ vdda vddd vss kerbp_res2
++ c1 c1b c2 c2b vdda vddd vss kerbp_res2
 
 * Quantizers, A at the end of p2 and B at the end of p1
 xcmpa r2p r2n ca qa qab vddd vss kerbp_comparator
 xcmpb r2p r2n cb qb qbb vddd vss kerbp_comparator
 
-* Copy each decision for RES2, which transfers while the comparator may move
-xcopya qa p1 vss vss vddd vddd da2 da2b sky130_fd_sc_hd__dlxbp_1
-xcopyb qb p2 vss vss vddd vddd db2 db2b sky130_fd_sc_hd__dlxbp_1
-
-* Output drivers, both bits captured on the rising edge of clkout
-xouta qa vss vss vddd vddd douta sky130_fd_sc_hd__buf_2
-xoutb qb vss vss vddd vddd doutb sky130_fd_sc_hd__buf_2
-xoutc clko vss vss vddd vddd clkout sky130_fd_sc_hd__buf_2
+* Decision copies for RES2 and the output drivers
+xout qa qb p1 p2 clko da2 da2b db2 db2b douta doutb clkout vddd vss kerbp_outbuf
 
 * Estimated wire loads between blocks
 * Phase lines run about 150 um of met2 to both resonators: 0.13 fF/um.
@@ -53,6 +48,11 @@ cwp2ix2 p2ix2 vss 20f
 cwp2ix2b p2ix2b vss 20f
 cwrst rst vss 20f
 cwrstb rstb vss 20f
+* CMFB clocks to both OTAs, about 100 um each
+cwc1 c1 vss 13f
+cwc1b c1b vss 13f
+cwc2 c2 vss 13f
+cwc2b c2b vss 13f
 * Interstage and comparator inputs, about 80 um each
 cwr1p r1p vss 10f
 cwr1n r1n vss 10f

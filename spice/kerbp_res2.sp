@@ -2,10 +2,11 @@
 
 .subckt kerbp_res2 inp inn outp outn da dab db dbb vrefp vrefn vcm vcmi ibn
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
-+ vdda vddd vss
++ c1 c1b c2 c2b vdda vddd vss
 
 * Amplifier
-xota sp sn outp outn vcm vcmi p1 p1b p2 p2b ibn vdda vss kerbp_ota2
+* its CMFB runs on c1/c2, which keep clocking in reset (kerbp_cmclk)
+xota sp sn outp outn vcm vcmi c1 c1b c2 c2b ibn vdda vss kerbp_ota2
 
 * Sample the first resonator, path A in p1 and path B in p2
 * Inputs cross here: the + side capacitor samples inn, so that y2 gains

@@ -94,6 +94,9 @@ def run(name, process, temp, vdd, folder):
     path = os.path.join(folder, f"delay_{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
+    # the simulator settings of signoff's runs
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
                             check=False, cwd=folder)
     values = {}

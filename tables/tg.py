@@ -66,7 +66,10 @@ def sweep(name, process, vdd, temp, folder):
     path = os.path.join(folder, f"tg_{name}.sp")
     with open(path, "w") as handle:
         handle.write(text.replace("{output}", output))
-    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True)
+    # the simulator settings of signoff's runs
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or not os.path.exists(output):
         sys.exit(f"ngspice failed at {name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
     data = np.loadtxt(output, skiprows=1)

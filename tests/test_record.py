@@ -77,3 +77,28 @@ def test_raw_reader_on_ngspice_output(tmp_path):
     data = rawfile.read(tmp_path / "rc.raw")
     out = record.sample(data["time"], data["v(out)"], [1e-6, 3e-6])
     assert out == pytest.approx(1 - np.exp(-np.array([1.0, 3.0])), abs=2e-3)
+
+
+def test_settled_from_reads_the_first_strobe_that_stays_inside():
+    instants = np.arange(20) * 10e-9
+    fast = 0.8 + 0.5 * np.exp(-instants / 20e-9)
+    slow = 1.0 - 0.6 * np.exp(-instants / 40e-9)
+    # fast is within 10 mV from 80 ns (0.5 e^-4 = 9.2 mV), slow from 160 ns (0.6 e^-4 = 11 mV at 160)
+    assert record.settled_from(instants, [fast, slow], [0.8, 1.0], 0.01) == pytest.approx(170e-9)
+    assert record.settled_from(instants, [slow, fast], [1.0, 0.8], 0.01) == pytest.approx(170e-9)
+    assert record.settled_from(instants, [fast], [0.8], 0.01) == pytest.approx(80e-9)
+
+
+def test_settled_from_counts_a_late_departure():
+    instants = np.arange(10) * 1e-9
+    wave = np.full(10, 0.5)
+    wave[6] = 0.52
+    assert record.settled_from(instants, [wave], [0.5], 0.01) == pytest.approx(7e-9)
+
+
+def test_settled_from_refuses_a_level_away_at_the_end():
+    instants = np.arange(5) * 1e-9
+    with pytest.raises(RecordError):
+        record.settled_from(instants, [np.full(5, 0.9)], [0.8], 0.01)
+    with pytest.raises(RecordError):
+        record.settled_from(instants[:4], [np.full(5, 0.8)], [0.8], 0.01)

@@ -1,0 +1,158 @@
+# kerbp
+
+kerbp is a 10.7 MHz fs/4 bandpass sigma-delta modulator, a hard macro on SKY130
+for the IF of an FM receiver in a wireless microcontroller. It digitises a
+200 kHz channel at 10.7 MHz, sampled at fs = 42.8 MHz, with a fourth-order loop
+of two double-delay single-opamp switched-capacitor resonators with double
+sampling: two interleaved paths, A and B, share each OTA, and each path has its
+own 1-bit comparator and DAC. Path B's first sampling capacitors carry a 4-bit
+trim of the A to B path mismatch. The macro runs from 1.8 V (1.62 to 1.98 V,
+-40 to 85 C).
+
+This is the first stage: every block of the modulator is a first-cut
+transistor circuit, and the whole modulator does its job at the typical
+corner. Nothing is drawn yet; the model, the trim procedure, the encoder's
+flow and the datasheet come later (see `signoff/pending`).
+
+Every figure below says where it comes from: the **model**, the
+**schematic** (hand-written SPICE transistors with junction areas and
+estimated wire loads), or an **extracted** layout. All figures in this
+release are schematic figures.
+
+## Block diagram
+
+```
+ VINP/VINN ──► RES1 (OTA1, Cs=0.5p, Ch=2.5p, trim) ──► RES2 (OTA2, Cs=0.5p, Ch=2.0p) ──► COMP A, COMP B ──► DOUTA, DOUTB
+                  ▲ DAC A/B                                ▲ DAC A/B (decision copies)        │
+                  └────────────── decision A, decision B ◄─┴──────────────────────────────────┘
+ CLK 42.8 MHz ──► ENCODER (div 2, x1/ix1, x2/ix2, A/B gating; sky130_fd_sc_hd)
+              ──► PHASE GENERATOR ──► p1 p2 p1e p2e storage phases, reset, comparator clocks, CLKOUT
+              ──► CMFB CLOCKS (CLK in reset, p1/p2 once running) ──► OTA1, OTA2 CMFB
+ IBIAS 10 uA ──► BIAS ──► OTA1, OTA2, VCMI     VREFP, VREFN, VCM ──► DAC and common-mode switches
+ RST_N ──► encoder, phase generator, resonator reset
+```
+
+Pins: VDDA, VDDD, VSS, CLK, RST_N, VINP, VINN, VREFP (1.10 V), VREFN (0.50 V),
+VCM (0.80 V), IBIAS (10 uA into the pin), TRIM[3:0] (1000b is mid-code),
+DOUTA, DOUTB and CLKOUT (21.4 MHz). Full scale is a differential sine of
+0.6 V amplitude. DOUTA and DOUTB are both captured on the rising edge of
+CLKOUT, in the middle of the odd slot, and the output stream is A then B.
+
+## Results
+
+Each value is the worst over the corners and temperatures that its row names,
+from schematic transistors. "Run" is the command that made it, on
+2026-12-22 (`signoff sim signoff/kerbp.toml BENCH`, all corners of the
+bench unless `--corner` is given). The full set is printed by `signoff run
+signoff/kerbp.toml` in CI.
+
+| Row | Limit | Value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| ota_gain | >= 75 dB | 79.9 dB | ff_hot, 85 C | schematic | `signoff sim ... ota_ac` |
+| ota_stability | >= 60 deg | 78.8 deg | ff_hot, 85 C | schematic | `signoff sim ... ota_ac` |
+| cmfb_stability | >= 45 deg | 77.0 deg | ss_cold, -40 C | schematic | `signoff sim ... ota_ac` |
+| booster_stability | >= 45 deg | 59.0 deg | ff_hot, -40 C | schematic | `signoff sim ... ota_ac` |
+| res1_settling | <= 18 ns | 13.33 ns | ss_cold, 85 C | schematic | `signoff sim ... res1_settle` |
+| res2_settling | <= 18 ns | 12.85 ns | ss_cold, 85 C | schematic | `signoff sim ... res2_settle` |
+| function_typical | within ±1 dB | +0.70 dB | tt | schematic | `signoff sim ... modulator --corner tt` |
+| stf_tone | within ±1 dB | +0.83 dB | ff_hot | schematic | `signoff sim ... modulator` |
+| swing | margin >= 0 mV | 271.7 mV | ff_hot | schematic | `signoff sim ... modulator` |
+| power | <= 15 mW | 4.29 mW | tt | schematic | `signoff sim ... modulator --corner tt` |
+| startup | <= 748 ns | 607.4 ns | ss_cold | schematic | `signoff sim ... startup` |
+| peak_sndr | >= 66 dB | not measured | | model (not built) | pending |
+| agreement | within ±1 dB | not measured | | model (not built) | pending |
+| image_after_trim | <= -60 dBc | not measured | | model (not built) | pending |
+| logic_bench, logic_reset, logic_route, logic_slack | 0 / 0 / 0 / >= 0 ns | not measured | | encoder benches (not built) | pending |
+
+Rows of the project's own:
+
+| Row | Limit | Value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| tone_side (image of the tone about fs/4) | <= -20 dBc | -49.4 dBc | ff_hot | schematic | `signoff sim ... modulator` |
+| phase_gap, phase_gap_return | 0.5 to 1 ns | 0.524 ns | ff_hot | schematic | `signoff sim ... phasegen` |
+| early_lead | 0.2 to 0.5 ns | 0.260 ns | ff_hot | schematic | `signoff sim ... phasegen` |
+| sampling_skew | ±2 ps | +0.046 ps | ff_hot | schematic | `signoff sim ... phasegen` |
+| storage_phases_open | <= 0 ns | -0.493 ns | ff_hot | schematic | `signoff sim ... phasegen` |
+| comparator_decision | <= 1 ns | 0.772 ns | ss_cold | schematic | `signoff sim ... comparator` |
+
+At tt the modulator record reads the 10.867 MHz tone at -5.22 dBFS for a
+-6 dBFS input, +0.70 dB from the design's linear STF, where the ideal 1-bit
+loop reads -6.21 dBFS (-0.29 dB). The difference comes from the resonators:
+a least-squares fit of the tt record (before the last bias change) gives
+y[k] = -1.021 y[k-2] - 0.020 y[k-1] + ... for RES1 and -1.018, -0.016 for
+RES2 in place of -1 and 0, and the behavioural loop with those coefficients
+reads -5.16 dBFS against -5.21 dBFS from the transistors. The cause of the
+extra 2% of own-path gain is not found yet.
+
+## Commands
+
+On a fresh machine with the tools listed below, from the project's root:
+
+    python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && . .venv/bin/activate && make tone
+
+sets up the Python package, builds the encoder netlist, and runs the
+modulator's transistor tone record at tt, printing its figures
+(`tone_dbfs`, `stf_error_db`, `image_dbc`, `swing_margin_mv`, `power_mw`).
+
+    make test
+
+runs the tests of the measurement code (`pytest` on `tests/`).
+
+`make tables` sweeps the sizing tables (gm/ID, TG on-resistance, gate delay)
+at tt, ss_cold and ff_hot; its results are recorded in `tables/`, and it is
+not a CI step. `bash .ci/run` is the whole CI.
+
+## Sign-off
+
+The project needs the sign-off command `signoff` (see `signoff help`), which
+judges what the project builds: it runs the benches of `signoff/kerbp.toml`
+at every corner that the locked limits name and holds each figure to its
+row. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints; this release ends OPEN.
+
+Other tools: ngspice 45, Yosys (with read_slang), Icarus Verilog, GNU make,
+Python 3.11 and the SKY130 kit in `$PDK_ROOT`.
+
+## CPU time
+
+Each run is one ngspice thread. The modulator's figure is the CPU time that
+its bench prints (`cpu_minutes`); the others are the wall time of each run
+on this machine (8 cores), with up to twelve runs side by side, so they are
+upper bounds of its CPU time. Runs of 2026-12-22.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| modulator (swing sweep and 288-sample record) | 20.2 min | 22.6 min | 18.9 min |
+| startup | 3.6 min | 3.4 min | 3.3 min |
+| res1_settle, one temperature | 45 to 56 s | 48 to 57 s | 33 to 64 s |
+| res2_settle, one temperature | 19 to 21 s | | |
+| ota_ac, one temperature (both OTAs) | 7 to 12 s | | |
+| phasegen | 23 s | | |
+| comparator | 1 s | | |
+
+The modulator record misses its budget of 15 minutes a corner by 4 to 8
+minutes: its 7.2 us of whole-macro transient needs about 70,000 time steps,
+most of them set by the switching edges, not by the 1 ns step bound. Its
+three corners run side by side in CI, so they set the length of the
+`signoff run`, about 25 minutes with the other benches beside them; with
+the set-up, the tests and the planted fault, CI is expected near 30 minutes
+on 8 cores. The configuration doubles every time-out (`patience = 2`) so
+that a loaded machine does not stop the record at 30 minutes.
+
+## Layout of the project
+
+- `spice/`: one hand-written subcircuit per block, with the reasons for its
+  sizes beside the devices. Leaf cells are listed in `signoff/kerbp.toml`;
+  `kerbp_res1`, `kerbp_res2` and the top level `kerbp` are included by the
+  benches.
+- `rtl/`: the encoder in SystemVerilog, its Yosys script, and the converter
+  of the synthesised netlist to a SPICE subcircuit of kit cells.
+- `benches/`: ngspice decks and the modulator's command bench.
+- `kerbp/`: the measurement code (spectrum, STF, image, SNDR, record
+  capture, settling) and the behavioural 1-bit loop.
+- `tests/`: its tests, the inputs that the project writes in `tests/cases/`,
+  and the planted faults in `tests/faults/`.
+- `tables/`: the sizing sweeps and their recorded results.
+- `doc/`: the design notes (OTAs, resonators, timing), the design review and
+  the design failures.
