@@ -31,6 +31,7 @@ xphase clk rst_n ga gb x1 ix1 x2 ix2 run
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
 + ca cb clkout vddd 0 kerbp_phasegen
 xcmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddd 0 kerbp_cmclk
+xsgate p1e p2e p1x1 p1ix1 p2x2 p2ix2 p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vddd 0 kerbp_sgate
 
 * Drive the input slot by slot
 * The reset is left 55 ns after RST_N rises and p1 comes first. The differential
@@ -55,7 +56,7 @@ rdbb dbb0 dbb 100
 * Resonator at mid-code
 xres1 vinp vinn outp outn da dab db dbb vddd 0 0 0 vrefp vrefn vcm vcmi ibn1
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
-+ c1 c1b c2 c2b vdda vddd 0 kerbp_res1
++ c1 c1b c2 c2b p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vdda vddd 0 kerbp_res1
 
 * Load with the second resonator's sampling network
 * Its bottom plates return from the reference that gives the largest kick,

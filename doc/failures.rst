@@ -60,6 +60,28 @@ Common-mode feedback in reset
   and p2 once running. The settling benches now read 10.1 to 12.5 ns (RES1)
   and 9.1 to 11.9 ns (RES2) at tt.
 
+Resonator gain above one and the tone read 0.7 to 0.8 dB high
+  Seen: the first whole-modulator records read the 10.867 MHz tone +0.70 dB
+  (tt), +0.21 dB (ss_cold) and +0.83 dB (ff_hot) from the linear STF, where
+  the ideal 1-bit loop reads -0.29 dB. A least-squares fit of each record's
+  resonator outputs at the sampling instants (an analysis made by hand on the
+  records that the bench wrote) gave y[k] = -1.021 y[k-2]
+  - 0.020 y[k-1] + ... for RES1 at tt (-1.024 and -0.023 at ff_hot, -1.009
+  and -0.010 at ss_cold), and about -1.017 and -0.015 for RES2, in place of
+  -1 and 0; the behavioural loop with the fitted coefficients read the tone
+  within 0.05 dB of the transistors. Cause: each storage capacitor's
+  summing-side and output-side switches opened together on one phase. In the
+  non-overlap gap the OTA, left without feedback, stepped its output, and the
+  summing nodes kept about -0.17 times the last output on their parasitic
+  capacitance (about 0.3 pF), which the next transfer added to the other
+  path. Fix: ``kerbp_sgate`` gates the summing-side switches with the early
+  phase, so they open before the output side, as a top plate does in
+  bottom-plate sampling. With ideal AND gates in RES1 alone, in a 60-slot
+  diagnostic record, the fit gave -0.9993 and +0.0002; with ``kerbp_sgate``
+  the bench's records give -0.998 to -1.009 and at most 0.0014, and the tone
+  reads -0.26 dB (tt), -0.29 dB (ss_cold) and -0.32 dB (ff_hot) from the
+  linear STF.
+
 Output common mode off VCM
   Seen: after the fix above, the output common modes end at 0.823 V (OTA1)
   and 0.817 V (OTA2) in ``startup`` at tt. Cause: the CMFB's refresh level is

@@ -69,7 +69,11 @@ The phase bus is ``p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2
 p2x2b p2ix2 p2ix2b rst rstb``, followed on both resonators by the CMFB clocks
 ``c1 c1b c2 c2b`` from ``kerbp_cmclk``, which drive the OTA's p1/p2 ports. They
 follow p1 and p2 once running and run from CLK in reset, so that the CMFB
-settles the output common modes while RST_N is low. The DAC enables are built from ph and phb in one
+settles the output common modes while RST_N is low.
+The summing-side switches of the storage capacitors take the summing-side
+phases ``p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb`` from
+``kerbp_sgate``, which open before the output side, so that the summing nodes
+carry nothing of one path's output into the other path's transfer. The DAC enables are built from ph and phb in one
 gate each, so both switch sets open and close one gate delay after the phase
 edge, and d and db must be settled before the phase rises.
 

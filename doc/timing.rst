@@ -117,6 +117,13 @@ clocks. In reset (rst high) c1 and c2 are non-overlapping phases of CLK from a
 cross-coupled NOR pair; once running, an AOI22 per line selects p1 and p2, so
 that the CMFB capacitors switch two gate delays after the phase edges.
 
+``kerbp_sgate p1e p2e p1x1 p1ix1 p2x2 p2ix2 p1x1s p1x1sb p1ix1s p1ix1sb p2x2s
+p2x2sb p2ix2s p2ix2sb vddd vss`` makes the summing-side storage phases: each is
+its storage phase AND the early phase of the same slot, through a NAND and two
+(pfet line) or three (nfet line) inverters. The summing-side switch of a
+storage capacitor therefore opens about 0.1 ns after the early phase falls,
+before the output-side switch, and closes a few gate delays after it.
+
 ``kerbp_outbuf`` holds the kit latches that copy each decision for RES2 and the
 ``buf_2`` drivers of DOUTA, DOUTB and CLKOUT.
 

@@ -2,7 +2,7 @@
 
 .subckt kerbp_res2 inp inn outp outn da dab db dbb vrefp vrefn vcm vcmi ibn
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
-+ c1 c1b c2 c2b vdda vddd vss
++ c1 c1b c2 c2b p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vdda vddd vss
 
 * Amplifier
 * its CMFB runs on c1/c2, which keep clocking in reset (kerbp_cmclk)
@@ -30,24 +30,25 @@ xtrbn sb_n sn p1 p1b vdda vss kerbp_tg
 xdaca da dab p2 p2b vrefp vrefn ba_p ba_n vdda vss kerbp_dac
 xdacb db dbb p1 p1b vrefp vrefn bb_p bb_n vdda vss kerbp_dac
 
-* Connect the storage pairs, X then IX
+* Connect the storage pairs, X then IX. The summing-side switches run on the
+* summing-side phases (kerbp_sgate), which open before the output side.
 * Wide gates here, because two of them sit in series with Ch inside the
 * amplifier's loop and the output side passes mid-rail.
-xhxa1 caa_s sn p2x2 p2x2b vdda vss kerbp_tg_wide
+xhxa1 caa_s sn p2x2s p2x2sb vdda vss kerbp_tg_wide
 xhxa2 caa_o outp p2x2 p2x2b vdda vss kerbp_tg_wide
-xhxa3 cba_s sp p2x2 p2x2b vdda vss kerbp_tg_wide
+xhxa3 cba_s sp p2x2s p2x2sb vdda vss kerbp_tg_wide
 xhxa4 cba_o outn p2x2 p2x2b vdda vss kerbp_tg_wide
-xhia1 caa_s sp p2ix2 p2ix2b vdda vss kerbp_tg_wide
+xhia1 caa_s sp p2ix2s p2ix2sb vdda vss kerbp_tg_wide
 xhia2 caa_o outn p2ix2 p2ix2b vdda vss kerbp_tg_wide
-xhia3 cba_s sn p2ix2 p2ix2b vdda vss kerbp_tg_wide
+xhia3 cba_s sn p2ix2s p2ix2sb vdda vss kerbp_tg_wide
 xhia4 cba_o outp p2ix2 p2ix2b vdda vss kerbp_tg_wide
-xhxb1 cab_s sn p1x1 p1x1b vdda vss kerbp_tg_wide
+xhxb1 cab_s sn p1x1s p1x1sb vdda vss kerbp_tg_wide
 xhxb2 cab_o outp p1x1 p1x1b vdda vss kerbp_tg_wide
-xhxb3 cbb_s sp p1x1 p1x1b vdda vss kerbp_tg_wide
+xhxb3 cbb_s sp p1x1s p1x1sb vdda vss kerbp_tg_wide
 xhxb4 cbb_o outn p1x1 p1x1b vdda vss kerbp_tg_wide
-xhib1 cab_s sp p1ix1 p1ix1b vdda vss kerbp_tg_wide
+xhib1 cab_s sp p1ix1s p1ix1sb vdda vss kerbp_tg_wide
 xhib2 cab_o outn p1ix1 p1ix1b vdda vss kerbp_tg_wide
-xhib3 cbb_s sn p1ix1 p1ix1b vdda vss kerbp_tg_wide
+xhib3 cbb_s sn p1ix1s p1ix1sb vdda vss kerbp_tg_wide
 xhib4 cbb_o outp p1ix1 p1ix1b vdda vss kerbp_tg_wide
 
 * Clear the summing side to vcmi and the driven side to vcm

@@ -28,6 +28,7 @@ release are schematic figures.
  CLK 42.8 MHz ──► ENCODER (div 2, x1/ix1, x2/ix2, A/B gating; sky130_fd_sc_hd)
               ──► PHASE GENERATOR ──► p1 p2 p1e p2e storage phases, reset, comparator clocks, CLKOUT
               ──► CMFB CLOCKS (CLK in reset, p1/p2 once running) ──► OTA1, OTA2 CMFB
+              ──► SUMMING-SIDE STORAGE PHASES (storage phase AND early phase) ──► RES1, RES2
  IBIAS 10 uA ──► BIAS ──► OTA1, OTA2, VCMI     VREFP, VREFN, VCM ──► DAC and common-mode switches
  RST_N ──► encoder, phase generator, resonator reset
 ```
@@ -52,12 +53,12 @@ signoff/kerbp.toml` in CI.
 | ota_stability | >= 60 deg | 78.8 deg | ff_hot, 85 C | schematic | `signoff sim ... ota_ac` |
 | cmfb_stability | >= 45 deg | 77.0 deg | ss_cold, -40 C | schematic | `signoff sim ... ota_ac` |
 | booster_stability | >= 45 deg | 59.0 deg | ff_hot, -40 C | schematic | `signoff sim ... ota_ac` |
-| res1_settling | <= 18 ns | 13.33 ns | ss_cold, 85 C | schematic | `signoff sim ... res1_settle` |
-| res2_settling | <= 18 ns | 12.85 ns | ss_cold, 85 C | schematic | `signoff sim ... res2_settle` |
-| function_typical | within ±1 dB | +0.70 dB | tt | schematic | `signoff sim ... modulator --corner tt` |
-| stf_tone | within ±1 dB | +0.83 dB | ff_hot | schematic | `signoff sim ... modulator` |
-| swing | margin >= 0 mV | 271.7 mV | ff_hot | schematic | `signoff sim ... modulator` |
-| power | <= 15 mW | 4.29 mW | tt | schematic | `signoff sim ... modulator --corner tt` |
+| res1_settling | <= 18 ns | 13.55 ns | ss_cold, 85 C | schematic | `signoff sim ... res1_settle` |
+| res2_settling | <= 18 ns | 12.96 ns | ss_cold, 85 C | schematic | `signoff sim ... res2_settle` |
+| function_typical | within ±1 dB | -0.26 dB | tt | schematic | `signoff sim ... modulator --corner tt` |
+| stf_tone | within ±1 dB | -0.32 dB | ff_hot | schematic | `signoff sim ... modulator` |
+| swing | margin >= 0 mV | 281.4 mV | ff_hot | schematic | `signoff sim ... modulator` |
+| power | <= 15 mW | 4.33 mW | tt | schematic | `signoff sim ... modulator --corner tt` |
 | startup | <= 748 ns | 607.4 ns | ss_cold | schematic | `signoff sim ... startup` |
 | peak_sndr | >= 66 dB | not measured | | model (not built) | pending |
 | agreement | within ±1 dB | not measured | | model (not built) | pending |
@@ -68,21 +69,23 @@ Rows of the project's own:
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| tone_side (image of the tone about fs/4) | <= -20 dBc | -49.4 dBc | ff_hot | schematic | `signoff sim ... modulator` |
+| tone_side (image of the tone about fs/4) | <= -20 dBc | -56.1 dBc | tt | schematic | `signoff sim ... modulator` |
 | phase_gap, phase_gap_return | 0.5 to 1 ns | 0.524 ns | ff_hot | schematic | `signoff sim ... phasegen` |
 | early_lead | 0.2 to 0.5 ns | 0.260 ns | ff_hot | schematic | `signoff sim ... phasegen` |
 | sampling_skew | ±2 ps | +0.046 ps | ff_hot | schematic | `signoff sim ... phasegen` |
 | storage_phases_open | <= 0 ns | -0.493 ns | ff_hot | schematic | `signoff sim ... phasegen` |
 | comparator_decision | <= 1 ns | 0.772 ns | ss_cold | schematic | `signoff sim ... comparator` |
 
-At tt the modulator record reads the 10.867 MHz tone at -5.22 dBFS for a
--6 dBFS input, +0.70 dB from the design's linear STF, where the ideal 1-bit
-loop reads -6.21 dBFS (-0.29 dB). The difference comes from the resonators:
-a least-squares fit of the tt record (before the last bias change) gives
-y[k] = -1.021 y[k-2] - 0.020 y[k-1] + ... for RES1 and -1.018, -0.016 for
-RES2 in place of -1 and 0, and the behavioural loop with those coefficients
-reads -5.16 dBFS against -5.21 dBFS from the transistors. The cause of the
-extra 2% of own-path gain is not found yet.
+At tt the modulator record reads the 10.867 MHz tone at -6.18 dBFS for a
+-6 dBFS input, -0.26 dB from the design's linear STF, where the ideal 1-bit
+loop reads -6.21 dBFS (-0.29 dB); ss_cold and ff_hot read -0.29 and -0.32 dB.
+A least-squares fit of the resonator outputs at the sampling instants of the
+records that the modulator bench wrote (an analysis made by hand on those
+records, not a bench of the project) gives y[k] = a y[k-2] + b y[k-1] + ...
+with a from -0.998 (ss_cold) to -1.009 (RES2 at ff_hot) and |b| at most
+0.0014, against -1 and 0 in the loop equations. The first records read
+the tone 0.2 to 0.8 dB high, from a resonator coefficient of -1.02; its
+cause and fix are in doc/failures.rst.
 
 ## Commands
 
@@ -123,7 +126,7 @@ upper bounds of its CPU time. Runs of 2026-12-22.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| modulator (swing sweep and 288-sample record) | 20.2 min | 22.6 min | 18.9 min |
+| modulator (swing sweep and 288-sample record) | 25.9 min | 28.6 min | 23.4 min |
 | startup | 3.6 min | 3.4 min | 3.3 min |
 | res1_settle, one temperature | 45 to 56 s | 48 to 57 s | 33 to 64 s |
 | res2_settle, one temperature | 19 to 21 s | | |
@@ -131,13 +134,13 @@ upper bounds of its CPU time. Runs of 2026-12-22.
 | phasegen | 23 s | | |
 | comparator | 1 s | | |
 
-The modulator record misses its budget of 15 minutes a corner by 4 to 8
-minutes: its 7.2 us of whole-macro transient needs about 70,000 time steps,
+The modulator record misses its budget of 15 minutes a corner by 8 to 14
+minutes: its 7.2 us of whole-macro transient needs about 56,000 time steps (tt),
 most of them set by the switching edges, not by the 1 ns step bound. Its
 three corners run side by side in CI, so they set the length of the
-`signoff run`, about 25 minutes with the other benches beside them; with
-the set-up, the tests and the planted fault, CI is expected near 30 minutes
-on 8 cores. The configuration doubles every time-out (`patience = 2`) so
+`signoff run`, about 30 minutes with the other benches beside them; with
+the set-up, the tests and the planted fault, CI is expected to take a few
+minutes over its 30-minute aim on 8 cores. The configuration doubles every time-out (`patience = 2`) so
 that a loaded machine does not stop the record at 30 minutes.
 
 ## Layout of the project
