@@ -85,3 +85,24 @@ Cases of the second review
      - Once the capacitor array is drawn, a configuration of kind models checks neither DRC nor LVS, so a swapped Cs1A and Cs1B plate would pass every row.
      - The drawn kerbp_res1_caps gets its own configuration of kind analog with its layout and the planted layout fault, and the resonator and modulator benches then take its extracted netlist.
      - Stage two. Until then the drawn array and the layout fault stand in ``signoff/pending``.
+
+Changes to the plan since the review
+------------------------------------
+
+Two blocks were added to the plan while the first stage was built, each to
+fix a failure that a run showed (doc/failures.rst). Neither has had the
+independent review that the plan had; each is covered by the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Change
+     - Why
+     - Covered by
+   * - ``kerbp_cmclk``: the OTAs' CMFB runs on CLK in reset and on p1/p2 once running
+     - With p1 and p2 held low in reset, the CMFB never refreshed and the output common modes stayed at 1.75 V.
+     - ``startup`` at every corner; ``res1_settle`` and ``res2_settle`` start from the reset state.
+   * - ``kerbp_sgate``: each storage capacitor's summing-side switch opens on the early phase, before its output side
+     - Opening both sides together left the OTA's gap step on the summing nodes, which the next transfer gave to the other path: a resonator coefficient of -1.02 and a tone read 0.7 to 0.8 dB high.
+     - ``modulator`` at every corner (``stf_tone``); ``res1_settle`` and ``res2_settle``.

@@ -119,29 +119,29 @@ Python 3.11 and the SKY130 kit in `$PDK_ROOT`.
 
 ## CPU time
 
-Each run is one ngspice thread. The modulator's figure is the CPU time that
-its bench prints (`cpu_minutes`); the others are the wall time of each run
-on this machine (8 cores), with up to twelve runs side by side, so they are
-upper bounds of its CPU time. Runs of 2026-12-22.
+From the CI run of 2026-12-22 on this machine (8 cores), commit f9a7183,
+one ngspice thread a run. The modulator's figure is the CPU time that its
+bench prints (`cpu_minutes`); the others are the wall time of each run with
+up to eight runs side by side, so they bound its CPU time from above.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| modulator (swing sweep and 288-sample record) | 25.9 min | 28.6 min | 23.4 min |
-| startup | 3.6 min | 3.4 min | 3.3 min |
-| res1_settle, one temperature | 45 to 56 s | 48 to 57 s | 33 to 64 s |
-| res2_settle, one temperature | 19 to 21 s | | |
-| ota_ac, one temperature (both OTAs) | 7 to 12 s | | |
-| phasegen | 23 s | | |
-| comparator | 1 s | | |
+| modulator (swing sweep and 288-sample record) | 23.6 min | 24.6 min | 21.7 min |
+| startup | 4.2 min | 4.3 min | 3.8 min |
+| res1_settle, one temperature | 43 to 52 s | 40 to 47 s | 36 to 62 s |
+| res2_settle, one temperature | 40 to 46 s | 30 to 41 s | 42 to 65 s |
+| ota_ac, one temperature (both OTAs) | 10 to 20 s | 8 to 16 s | 14 to 18 s |
+| phasegen | 34 s | 27 s | 30 s |
+| comparator | 2 s | 2 s | 2 s |
 
-The modulator record misses its budget of 15 minutes a corner by 8 to 14
-minutes: its 7.2 us of whole-macro transient needs about 56,000 time steps (tt),
-most of them set by the switching edges, not by the 1 ns step bound. Its
-three corners run side by side in CI, so they set the length of the
-`signoff run`, about 30 minutes with the other benches beside them; with
-the set-up, the tests and the planted fault, CI is expected to take a few
-minutes over its 30-minute aim on 8 cores. The configuration doubles every time-out (`patience = 2`) so
-that a loaded machine does not stop the record at 30 minutes.
+The modulator record misses its budget of 15 minutes a corner by 7 to 10
+minutes: its 7.2 us of whole-macro transient needs about 56,000 time steps
+at tt, most of them set by the switching edges, not by the 1 ns step bound.
+Its three corners run side by side in CI and set the length of the
+`signoff run` (26.3 minutes). The whole CI run took 26.8 minutes, within
+its 30-minute aim. The configuration doubles every time-out
+(`patience = 2`), so that a loaded machine does not stop the record at 30
+minutes.
 
 ## Layout of the project
 
