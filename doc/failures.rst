@@ -57,8 +57,8 @@ Common-mode feedback in reset
   CMFB was clocked by p1 and p2, which the phase generator holds low in
   reset, so its capacitors were never refreshed and the sinks' gates floated.
   Fix: ``kerbp_cmclk`` clocks the CMFB from CLK itself in reset and from p1
-  and p2 once running. The settling benches now read 10.1 to 12.5 ns (RES1)
-  and 9.1 to 11.9 ns (RES2) at tt.
+  and p2 once running. The settling benches now read 10.3 to 12.5 ns (RES1)
+  and 9.2 to 12.1 ns (RES2) at tt.
 
 Resonator gain above one and the tone read 0.7 to 0.8 dB high
   Seen: the first whole-modulator records read the 10.867 MHz tone +0.70 dB
@@ -111,7 +111,9 @@ Modulator record past its time-out
   bound of 0.2 ns, and no ``.spiceinit`` in the bench's own ngspice runs.
   Fix: a 1 ns step bound (the resonator outputs at the sampling instants
   moved by 60 uV or less against 0.2 ns over a 540 ns check), the same
-  ngspice settings as signoff's runs, and a 30-minute bound on the bench.
+  ngspice settings as signoff's runs, and a 30-minute bound on the bench,
+  which ``patience = 2`` doubles. The record still takes 22 to 25 CPU minutes
+  a corner (README, CPU time).
 
 Kit cells missing from the command bench
   Seen: ngspice stopped on an unknown ``sky130_fd_sc_hd__dlxbp_1`` in the
