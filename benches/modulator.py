@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from kerbp import rawfile, record, spectrum  # noqa: E402
+from kerbp.ngspice import write_spiceinit  # noqa: E402
 
 FS = spectrum.FS
 SLOT = 1 / FS
@@ -29,18 +30,9 @@ def say(text):
     print(f"modulator: {text}", flush=True)
 
 
-# the settings of signoff's own runs, read by ngspice from its working folder
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
 def ngspice(deck, name):
     path = Path(os.environ["SIGNOFF_DIR"]) / f"{name}.sp"
-    (path.parent / ".spiceinit").write_text(SPICEINIT)
+    write_spiceinit(path.parent)
     path.write_text(deck)
     log = path.with_suffix(".log")
     started = time.process_time()

@@ -20,11 +20,13 @@ xpg clk rst_n ga gb x1 ix1 x2 ix2 run
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
 + ca cb clkout vddd 0 kerbp_phasegen
 
-* switch gates of both resonators on every phase line, 0.3 pF each
+* switch gates of both resonators and wires on every phase line, from the
+* phase-line loads in doc/resonator.rst with 20 fF of wire, rounded up: 0.5 pF
+* on p1b and p2b, 0.3 pF elsewhere
 cp1 p1 0 0.3p
-cp1b p1b 0 0.3p
+cp1b p1b 0 0.5p
 cp2 p2 0 0.3p
-cp2b p2b 0 0.3p
+cp2b p2b 0 0.5p
 cp1e p1e 0 0.3p
 cp1eb p1eb 0 0.3p
 cp2e p2e 0 0.3p
@@ -40,6 +42,26 @@ cp2ix2b p2ix2b 0 0.3p
 crst rst 0 0.3p
 crstb rstb 0 0.3p
 
+* the other blocks that the phase lines drive, on a supply of their own: the
+* CMFB clocks (40 fF on each line) and the summing-side storage phases (the
+* summing-side switches of both resonators and wire, 0.2 pF on each nfet line
+* and 0.3 pF on each pfet line)
+vnx vddn 0 {vddd}
+xcmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddn 0 kerbp_cmclk
+xsgate p1e p2e p1x1 p1ix1 p2x2 p2ix2 p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vddn 0 kerbp_sgate
+cc1 c1 0 40f
+cc1b c1b 0 40f
+cc2 c2 0 40f
+cc2b c2b 0 40f
+cs1 p1x1s 0 0.2p
+cs1b p1x1sb 0 0.3p
+cs2 p1ix1s 0 0.2p
+cs2b p1ix1sb 0 0.3p
+cs3 p2x2s 0 0.2p
+cs3b p2x2sb 0 0.3p
+cs4 p2ix2s 0 0.2p
+cs4b p2ix2sb 0 0.3p
+
 * comparator clocks and the output buffer input
 cca ca 0 20f
 ccb cb 0 20f
@@ -48,6 +70,7 @@ cclkout clkout 0 50f
 .control
 set num_threads=1
 save clk rst_n run p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1ix1 p2x2 p2ix2 ca cb clkout rst rstb i(vpg) i(vlog)
++ p1x1b p1ix1b p2x2b p2ix2b p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb
 tran 50p 205n
 
 * reset holds every phase low
@@ -168,6 +191,30 @@ if overlap_ns > 0
   let storage_overlap_ns = overlap_ns
 end
 print storage_overlap_ns
+
+* summing-side storage phases open before their output-side lines: the lead of
+* the nfet lines' falling edges and of the pfet lines' rising edges
+let z1 = (v(p1x1s) + v(p1ix1s) + abs(v(p1x1s) - v(p1ix1s))) / 2
+let z2 = (v(p2x2s) + v(p2ix2s) + abs(v(p2x2s) - v(p2ix2s))) / 2
+let b1 = (v(p1x1b) + v(p1ix1b) - abs(v(p1x1b) - v(p1ix1b))) / 2
+let b2 = (v(p2x2b) + v(p2ix2b) - abs(v(p2x2b) - v(p2ix2b))) / 2
+let zb1 = (v(p1x1sb) + v(p1ix1sb) - abs(v(p1x1sb) - v(p1ix1sb))) / 2
+let zb2 = (v(p2x2sb) + v(p2ix2sb) - abs(v(p2x2sb) - v(p2ix2sb))) / 2
+meas tran h1 when s1=$&vh fall=1 td=100n
+meas tran k1 when z1=$&vh fall=1 td=100n
+meas tran h2 when s2=$&vh fall=1 td=100n
+meas tran k2 when z2=$&vh fall=1 td=100n
+meas tran h3 when b1=$&vh rise=1 td=100n
+meas tran k3 when zb1=$&vh rise=1 td=100n
+meas tran h4 when b2=$&vh rise=1 td=100n
+meas tran k4 when zb2=$&vh rise=1 td=100n
+let sleads = vector(4)
+let sleads[0] = h1 - k1
+let sleads[1] = h2 - k2
+let sleads[2] = h3 - k3
+let sleads[3] = h4 - k4
+let summing_lead_ns = 1e9 * vecmin(sleads)
+print summing_lead_ns
 
 * slowest 10-90% edge on the loaded phase lines
 let edges = vector(12)

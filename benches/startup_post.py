@@ -16,7 +16,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from kerbp import rawfile, record  # noqa: E402
-from kerbp.spectrum import RecordError  # noqa: E402
 
 VCM = 0.8
 TOLERANCE = 0.010
@@ -57,12 +56,10 @@ def main():
 
     run_length = t[-1]
     names = list(levels)
-    try:
-        settled = record.settled_from(instants, [levels[n] for n in names],
-                                      [targets[n] for n in names], TOLERANCE)
-    except RecordError as error:
-        print(f"startup: {error}")
-        settled = run_length
+    # the targets are the levels' own final values, so a RecordError here is a
+    # fault of the measurement and stops the bench
+    settled = record.settled_from(instants, [levels[n] for n in names],
+                                  [targets[n] for n in names], TOLERANCE)
     if not VCMI_WINDOW[0] <= vcmi_end <= VCMI_WINDOW[1]:
         print(f"startup: VCMI ends outside {VCMI_WINDOW[0]} to {VCMI_WINDOW[1]} V; never counts as settled")
         settled = run_length

@@ -120,3 +120,13 @@ Kit cells missing from the command bench
   modulator record. Cause: the decision copies and output drivers sat in the
   top level, which the bench includes, so signoff did not supply their kit
   cells. Fix: they are the leaf cell ``kerbp_outbuf``.
+
+Phase generator bench lighter than the real lines
+  Seen: the ``phasegen`` bench loaded every phase line with 0.3 pF, while the
+  resonators' switch gates alone put about 0.49 pF on p1b and p2b, and the
+  bench did not drive ``kerbp_cmclk`` or ``kerbp_sgate``. Cause: the loads were
+  set before the switches were sized. Fix: 0.5 pF on p1b and p2b, and both
+  blocks driven from the phase lines with their own loads. With them the
+  slowest edges are 170 to 220 ps (aim 150 ps), and every phase row is still
+  met; the new row ``summing_side_first`` holds the summing-side lead at
+  0.091 ns or more.

@@ -81,9 +81,12 @@ kit bins the models by finger width.
 Figures
 -------
 
-The figures below are from schematic transistors, run with ``signoff sim`` at
-each corner and at -40, 27 and 85 C (benches/ota_ac.sp). Each range covers
-both OTAs and the three temperatures.
+The figures below are from schematic transistors, run with ``signoff sim
+signoff/kerbp.toml ota_ac`` at each corner and at -40, 27 and 85 C on
+2026-12-22. Each range covers both OTAs and the three temperatures. The
+supply currents come from the operating-point runs made while the OTAs were
+sized, which are not a bench of the project; the ``modulator`` bench's
+``power_mw`` holds the whole macro.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +96,7 @@ both OTAs and the three temperatures.
      - ss_cold
      - ff_hot
    * - DC gain (dB)
-     - 82.5 to 91.1
+     - 82.5 to 91.0
      - 82.7 to 90.9
      - 79.9 to 89.6
    * - Differential phase margin (deg)
@@ -101,12 +104,12 @@ both OTAs and the three temperatures.
      - 80.0 to 81.9
      - 78.8 to 82.5
    * - Common-mode phase margin (deg)
-     - 90.9 to 93.3
-     - 75.4 to 90.1
-     - 90.6 to 93.7
+     - 91.0 to 94.3
+     - 77.0 to 91.3
+     - 90.6 to 94.6
    * - Booster phase margin (deg)
      - 59.4 to 67.6
-     - 60.0 to 68.1
+     - 60.0 to 68.2
      - 59.0 to 68.2
    * - Supply current at 27 C, OTA1 / OTA2 (mA)
      - 1.17 / 0.78
@@ -114,8 +117,11 @@ both OTAs and the three temperatures.
      - 1.23 / 0.81
 
 The differential loop crosses unity near 100 MHz (OTA1) and 125 MHz (OTA2)
-at tt. The benches/ota_swing.sp bench gives a 60 dB swing of 515 mV (OTA1)
-and 521 mV (OTA2) per side at ss_cold and -40 C.
+at tt, from the runs made while the OTAs were sized, which are not a bench of
+the project; ota_ac does not print it. The swing sweep of the modulator
+bench (benches/ota_swing.sp, run by ``signoff sim signoff/kerbp.toml
+modulator`` on 2026-12-22) gives a 60 dB swing of 515 mV (OTA1) and 521 mV
+(OTA2) per side at ss_cold.
 
 Note that the per-side slew current equals the output branch current (about
 240 uA in OTA1 and 150 uA in OTA2), which gives roughly 150 V/us. This is
@@ -126,7 +132,9 @@ Headroom at ss_cold
 -------------------
 
 Operating points of OTA1 at ss, 1.62 V, -40 C with the outputs held 0.3 V
-above and below vcm (benches/ota_swing.sp servo, schematic). The margin is
+above and below vcm (benches/ota_swing.sp servo, schematic). The table was
+made before the last trim of the OTA sizes in this stage and has not been
+made again since. The margin is
 VDS minus VDSAT, in mV, for the worse of the two output levels.
 
 .. list-table::

@@ -1,6 +1,13 @@
 Resonators
 ==========
 
+The figures of this note come from three kinds of run. The settling figures
+come from the project's benches ``res1_settle`` and ``res2_settle``. The sign
+check, the trim table (trimcheck run) and the tracking sensitivities (sens
+run) come from ngspice scripts made while the network was sized; those scripts
+are not in the project and their figures have not been made again since. All
+are schematic figures.
+
 Each resonator is a double-delay single-opamp switched-capacitor resonator with
 double sampling, as in the first reference (a 10.7 MHz bandpass sigma-delta
 modulator with double-delay resonators, sections 3 and 5). One OTA serves two

@@ -144,7 +144,7 @@ The encoder is synthesised with Yosys and converted to a SPICE subcircuit of kit
 Results
 -------
 
-The figures below are schematic transistors, with the encoder as its synthesised netlist of kit cells. They come from ``signoff sim signoff/kerbp.toml phasegen --corner C`` and ``signoff sim signoff/kerbp.toml comparator --corner C``, with the encoder cell read as a schematic so that the kit supplies its cells. Each phase line is loaded with 0.3 pF, which stands for 12 switch gates of W 5 um in each of the two resonators plus wiring. Gaps and leads are taken at half the supply. The gap figures take the worst of the true, inverse and early lines.
+The figures below are schematic transistors, with the encoder as its synthesised netlist of kit cells. They come from ``signoff sim signoff/kerbp.toml phasegen --corner C`` and ``signoff sim signoff/kerbp.toml comparator --corner C``, with the encoder cell read as a schematic so that the kit supplies its cells. Each phase line is loaded with the switch gates of both resonators and 20 fF of wire, from the phase-line loads in doc/resonator.rst, rounded up: 0.5 pF on p1b and p2b and 0.3 pF elsewhere. The bench also drives ``kerbp_cmclk`` and ``kerbp_sgate`` from the phase lines, on a supply of their own, with the summing-side switches as the load of ``kerbp_sgate``. The phase generator figures are from the runs of 2026-12-22 with these loads; the comparator figures are from the runs of the same day. Gaps and leads are taken at half the supply. The gap figures take the worst of the true, inverse and early lines.
 
 .. list-table::
    :header-rows: 1
@@ -156,39 +156,44 @@ The figures below are schematic transistors, with the encoder as its synthesised
      - ff_hot
    * - gap_p1p2_ns (worst)
      - 0.5 to 1
-     - 0.669
-     - 0.927
+     - 0.656
+     - 0.894
      - 0.524
    * - gap_max_ns
      - 0.5 to 1
-     - 0.692
-     - 0.942
-     - 0.552
+     - 0.696
+     - 0.937
+     - 0.563
    * - early_lead_ns
      - 0.2 to 0.5
-     - 0.328
-     - 0.432
-     - 0.260
+     - 0.329
+     - 0.430
+     - 0.259
    * - skew_ps (p1e against p2e)
      - at most 2
-     - 0.010
-     - 0.029
-     - 0.046
+     - 0.81
+     - -0.79
+     - 0.51
    * - storage_overlap_ns
      - below 0
-     - -0.64
-     - -0.88
-     - -0.49
+     - -0.63
+     - -0.87
+     - -0.50
+   * - summing_lead_ns (summing side opens first)
+     - at least 0.05
+     - 0.128
+     - 0.145
+     - 0.091
    * - edge_max_ps (10 to 90%)
      - about 150
-     - 133
-     - 166
-     - 118
+     - 174
+     - 220
+     - 170
    * - supply_uw (phases and encoder)
      - 1500 at tt
-     - 439
-     - 345
-     - 608
+     - 470
+     - 369
+     - 644
    * - decision_ns at 1 mV
      - at most 1 at ss_cold
      - 0.39
@@ -210,4 +215,4 @@ The figures below are schematic transistors, with the encoder as its synthesised
      - 3.9
      - 7.9
 
-The slowest edge at ss_cold (166 ps, on an inverse line) is above the 150 ps aim. No mismatch run has been made yet, so the skew figure is systematic only.
+The slowest edges (170 to 220 ps, on the 0.5 pF inverse lines) are above the 150 ps aim; the settling benches and the modulator record, which drive the real switches, meet their rows with them. No mismatch run has been made yet, so the skew figure is systematic only.

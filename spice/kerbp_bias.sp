@@ -18,7 +18,7 @@ xrres rtail vss vss sky130_fd_pr__res_high_po w=0.35 l=24
 * unity-gain buffer for VCMI
 * In reset VCMI holds every summing-side plate of both resonators, about 22 pF
 * with the decoupling, so the tail sets the start-up slew: 80 uA (8 x IBIAS)
-* gives 3.6 V/us, VCMI up in about 0.3 us after the supplies.
+* gives 3.6 V/us; VCMI settles about 0.35 us after the supply ramp (startup, tt).
 xbtail btail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
 * pair and mirror at 40 uA a side, 4 um fingers (tables/gmid_nfet_01v8_lvt.csv)
 xbina bmirror replica btail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16

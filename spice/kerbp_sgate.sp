@@ -17,8 +17,9 @@ xp1x1_pa p1x1_nd p1x1 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xp1x1_pb p1x1_nd p1e vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1x1_an p1x1_a p1x1_nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp1x1_ap p1x1_a p1x1_nd vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* drivers: four summing-side switches of both resonators, about 0.3 pF on
-* the nfet line and 1.1 pF on the pfet line, as the phase generator's own
+* drivers: the summing-side switches of both resonators and wire, about
+* 0.17 pF on the nfet line and 0.28 pF on the pfet line (half the storage-line
+* loads of doc/resonator.rst), sized as the phase generator's own
 xp1x1_bn p1x1sb p1x1_a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
 xp1x1_bp p1x1sb p1x1_a vddd vddd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
 xp1x1_cn p1x1_ab p1x1_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,8 +34,9 @@ xp1ix1_pa p1ix1_nd p1ix1 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xp1ix1_pb p1ix1_nd p1e vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp1ix1_an p1ix1_a p1ix1_nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp1ix1_ap p1ix1_a p1ix1_nd vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* drivers: four summing-side switches of both resonators, about 0.3 pF on
-* the nfet line and 1.1 pF on the pfet line, as the phase generator's own
+* drivers: the summing-side switches of both resonators and wire, about
+* 0.17 pF on the nfet line and 0.28 pF on the pfet line (half the storage-line
+* loads of doc/resonator.rst), sized as the phase generator's own
 xp1ix1_bn p1ix1sb p1ix1_a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
 xp1ix1_bp p1ix1sb p1ix1_a vddd vddd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
 xp1ix1_cn p1ix1_ab p1ix1_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -49,8 +51,9 @@ xp2x2_pa p2x2_nd p2x2 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 xp2x2_pb p2x2_nd p2e vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2x2_an p2x2_a p2x2_nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2x2_ap p2x2_a p2x2_nd vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* drivers: four summing-side switches of both resonators, about 0.3 pF on
-* the nfet line and 1.1 pF on the pfet line, as the phase generator's own
+* drivers: the summing-side switches of both resonators and wire, about
+* 0.17 pF on the nfet line and 0.28 pF on the pfet line (half the storage-line
+* loads of doc/resonator.rst), sized as the phase generator's own
 xp2x2_bn p2x2sb p2x2_a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
 xp2x2_bp p2x2sb p2x2_a vddd vddd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
 xp2x2_cn p2x2_ab p2x2_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -65,8 +68,9 @@ xp2ix2_pa p2ix2_nd p2ix2 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 xp2ix2_pb p2ix2_nd p2e vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2ix2_an p2ix2_a p2ix2_nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2ix2_ap p2ix2_a p2ix2_nd vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* drivers: four summing-side switches of both resonators, about 0.3 pF on
-* the nfet line and 1.1 pF on the pfet line, as the phase generator's own
+* drivers: the summing-side switches of both resonators and wire, about
+* 0.17 pF on the nfet line and 0.28 pF on the pfet line (half the storage-line
+* loads of doc/resonator.rst), sized as the phase generator's own
 xp2ix2_bn p2ix2sb p2ix2_a vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
 xp2ix2_bp p2ix2sb p2ix2_a vddd vddd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
 xp2ix2_cn p2ix2_ab p2ix2_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

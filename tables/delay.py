@@ -8,6 +8,8 @@ import tempfile
 
 import numpy as np
 
+from kerbp.ngspice import write_spiceinit
+
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
 LIBRARY = os.path.join(PDK, "libs.tech/combined/sky130.lib.spice")
 CELLS = os.path.join(PDK, "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -94,9 +96,7 @@ def run(name, process, temp, vdd, folder):
     path = os.path.join(folder, f"delay_{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    # the simulator settings of signoff's runs
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    write_spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True,
                             check=False, cwd=folder)
     values = {}

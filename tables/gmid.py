@@ -8,6 +8,8 @@ import tempfile
 
 import numpy as np
 
+from kerbp.ngspice import write_spiceinit
+
 LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "sky130A/libs.tech/combined/sky130.lib.spice")
 DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"]
@@ -59,8 +61,7 @@ def sweep(device, process, temp, folder):
     path = os.path.join(folder, f"{device}_{process}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    write_spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or not os.path.exists(output):
         sys.exit(f"ngspice failed on {device} at {process}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")

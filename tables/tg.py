@@ -8,6 +8,8 @@ import tempfile
 
 import numpy as np
 
+from kerbp.ngspice import write_spiceinit
+
 LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "sky130A/libs.tech/combined/sky130.lib.spice")
 CORNERS = [("tt", "tt", 1.8, 27), ("ss_cold", "ss", 1.62, -40), ("ff_hot", "ff", 1.98, 85)]
@@ -66,9 +68,7 @@ def sweep(name, process, vdd, temp, folder):
     path = os.path.join(folder, f"tg_{name}.sp")
     with open(path, "w") as handle:
         handle.write(text.replace("{output}", output))
-    # the simulator settings of signoff's runs
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    write_spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
     if result.returncode != 0 or not os.path.exists(output):
         sys.exit(f"ngspice failed at {name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")

@@ -71,9 +71,10 @@ Rows of the project's own:
 |---|---|---|---|---|---|
 | tone_side (image of the tone about fs/4) | <= -20 dBc | -56.1 dBc | tt | schematic | `signoff sim ... modulator` |
 | phase_gap, phase_gap_return | 0.5 to 1 ns | 0.524 ns | ff_hot | schematic | `signoff sim ... phasegen` |
-| early_lead | 0.2 to 0.5 ns | 0.260 ns | ff_hot | schematic | `signoff sim ... phasegen` |
-| sampling_skew | ±2 ps | +0.046 ps | ff_hot | schematic | `signoff sim ... phasegen` |
-| storage_phases_open | <= 0 ns | -0.493 ns | ff_hot | schematic | `signoff sim ... phasegen` |
+| early_lead | 0.2 to 0.5 ns | 0.259 ns | ff_hot | schematic | `signoff sim ... phasegen` |
+| sampling_skew | ±2 ps | +0.81 ps | tt | schematic | `signoff sim ... phasegen` |
+| storage_phases_open | <= 0 ns | -0.496 ns | ff_hot | schematic | `signoff sim ... phasegen` |
+| summing_side_first | >= 0.05 ns | 0.091 ns | ff_hot | schematic | `signoff sim ... phasegen` |
 | comparator_decision | <= 1 ns | 0.772 ns | ss_cold | schematic | `signoff sim ... comparator` |
 
 At tt the modulator record reads the 10.867 MHz tone at -6.18 dBFS for a
