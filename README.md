@@ -120,29 +120,33 @@ Python 3.11 and the SKY130 kit in `$PDK_ROOT`.
 
 ## CPU time
 
-From the CI run of 2026-12-22 on this machine (8 cores), commit f9a7183,
-one ngspice thread a run. The modulator's figure is the CPU time that its
-bench prints (`cpu_minutes`); the others are the wall time of each run with
-up to eight runs side by side, so they bound its CPU time from above.
+From the last CI run on a clean clone, 2026-12-22 on this machine (8 cores),
+commit d672085, one ngspice thread a run. The modulator's figure is the CPU
+time that its bench prints (`cpu_minutes`); the others are the wall time of
+each run with up to eight runs side by side, so they bound its CPU time from
+above.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| modulator (swing sweep and 288-sample record) | 23.6 min | 24.6 min | 21.7 min |
-| startup | 4.2 min | 4.3 min | 3.8 min |
-| res1_settle, one temperature | 43 to 52 s | 40 to 47 s | 36 to 62 s |
-| res2_settle, one temperature | 40 to 46 s | 30 to 41 s | 42 to 65 s |
-| ota_ac, one temperature (both OTAs) | 10 to 20 s | 8 to 16 s | 14 to 18 s |
-| phasegen | 34 s | 27 s | 30 s |
-| comparator | 2 s | 2 s | 2 s |
+| modulator (swing sweep and 288-sample record) | 28.1 min | 31.0 min | 25.9 min |
+| startup | 3.9 min | 4.1 min | 3.5 min |
+| res1_settle, one temperature | 30 to 41 s | 29 to 36 s | 34 to 43 s |
+| res2_settle, one temperature | 35 to 43 s | 34 to 40 s | 40 to 50 s |
+| ota_ac, one temperature (both OTAs) | 10 to 17 s | 9 to 13 s | 15 to 19 s |
+| phasegen | 40 s | 41 s | 36 s |
+| comparator | 1 s | 1 s | 2 s |
 
-The modulator record misses its budget of 15 minutes a corner by 7 to 10
+The modulator record misses its budget of 15 minutes a corner by 11 to 16
 minutes: its 7.2 us of whole-macro transient needs about 56,000 time steps
 at tt, most of them set by the switching edges, not by the 1 ns step bound.
-Its three corners run side by side in CI and set the length of the
-`signoff run` (26.3 minutes). The whole CI run took 26.8 minutes, within
-its 30-minute aim. The configuration doubles every time-out
-(`patience = 2`), so that a loaded machine does not stop the record at 30
-minutes.
+The same records took 21.7 to 24.6 CPU minutes in the CI run of commit
+f9a7183 an hour earlier, with the same circuit and settings, so the machine's
+speed varies by about a quarter between runs. The three corners run side by
+side in CI and set the length of the `signoff run` (32.5 minutes). The whole
+CI run took 32.9 minutes, 2.9 minutes over its 30-minute aim on 8 cores,
+because of the modulator record; it was 26.8 minutes in the earlier run. The
+configuration doubles every time-out (`patience = 2`), so that a loaded
+machine does not stop the record at 30 minutes.
 
 ## Layout of the project
 
