@@ -3,11 +3,11 @@
 PYTHON ?= $(shell [ -x .venv/bin/python ] && echo .venv/bin/python || echo python3)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build encoder test tables tone signoff clean
+.PHONY: all build encoder gds test tables tone crossings mismatch signoff clean
 
 all: build
 
-build: encoder
+build: encoder gds
 
 encoder: build/spice/kerbp_encoder.sp
 
@@ -15,6 +15,11 @@ build/spice/kerbp_encoder.sp: rtl/kerbp_encoder.sv rtl/synth.ys rtl/to_spice.py
 	mkdir -p build/spice
 	TMPDIR=/tmp yosys -q -s rtl/synth.ys
 	$(PYTHON) rtl/to_spice.py build/kerbp_encoder.v $@
+
+gds: build/gds/kerbp_res1_caps.gds
+
+build/gds/kerbp_res1_caps.gds: layout/kerbp_res1_caps.py
+	$(PYTHON) layout/kerbp_res1_caps.py $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -24,6 +29,15 @@ tables:
 	$(PYTHON) tables/gmid.py
 	$(PYTHON) tables/tg.py
 	$(PYTHON) tables/delay.py
+
+# each block's shortest bench at the crossings of the corners (not a CI step)
+crossings: build
+	$(PYTHON) benches/crossings.py
+
+# path A against path B of the first resonator, 100 mismatch samples at each
+# corner (not a CI step)
+mismatch: build
+	$(PYTHON) benches/res1_paths_mc.py --samples 100 --jobs 3 --out build/mismatch
 
 # the modulator's tone record at tt, printing its figures
 tone: build

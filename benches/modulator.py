@@ -109,9 +109,11 @@ xdut vdda vddd 0 clk rst_n vinp vinn vrefp vrefn vcm ibias trim3 trim2 trim1 tri
 cdouta douta 0 20f
 cdoutb doutb 0 20f
 cclkout clkout 0 20f
-* A 1 ns step bound: against 0.2 ns, the resonator outputs at the sampling
-* instants moved by at most 60 uV over a 540 ns check at tt, in 30% less CPU.
-.options method=gear reltol=1e-3 klu
+* Trapezoidal integration with a 1 ns step bound. Against a reference run with
+* reltol 1e-4 and a 0.2 ns bound, the resonator outputs at the first 36
+* sampling instants after release are within 130 uV (RES1) and 560 uV (RES2)
+* at tt, where gear gave 460 uV and 1.2 mV in twice the CPU time.
+.options method=trap reltol=1e-3 klu
 .tran 1n {stop:.6e}
 .control
 set num_threads=1

@@ -20,57 +20,71 @@ xpg clk rst_n ga gb x1 ix1 x2 ix2 run
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
 + ca cb clkout vddd 0 kerbp_phasegen
 
-* switch gates of both resonators and wires on every phase line, from the
-* phase-line loads in doc/resonator.rst with 20 fF of wire, rounded up: 0.5 pF
-* on p1b and p2b, 0.3 pF elsewhere
-cp1 p1 0 0.3p
-cp1b p1b 0 0.5p
-cp2 p2 0 0.3p
-cp2b p2b 0 0.5p
-cp1e p1e 0 0.3p
-cp1eb p1eb 0 0.3p
-cp2e p2e 0 0.3p
-cp2eb p2eb 0 0.3p
-cp1x1 p1x1 0 0.3p
-cp1x1b p1x1b 0 0.3p
-cp1ix1 p1ix1 0 0.3p
-cp1ix1b p1ix1b 0 0.3p
-cp2x2 p2x2 0 0.3p
-cp2x2b p2x2b 0 0.3p
-cp2ix2 p2ix2 0 0.3p
-cp2ix2b p2ix2b 0 0.3p
-crst rst 0 0.3p
-crstb rstb 0 0.3p
+* Load each line as the design does: the switch gates of both resonators
+* (Resonators, Phase-line loads), the other blocks' gates and 20 fF of
+* wire (kerbp.sp). kerbp_cmclk and kerbp_sgate are instances here, so their
+* input gates are not counted again.
+* p1, p2: 200 + 90 fF of switches, 3 fF of decision-copy latch, wire
+cp1 p1 0 313f
+cp2 p2 0 313f
+* p1b, p2b: 340 + 150 fF, wire
+cp1b p1b 0 510f
+cp2b p2b 0 510f
+* p1e, p2e: 75 + 35 fF, wire
+cp1e p1e 0 130f
+cp2e p2e 0 130f
+* p1eb, p2eb: 125 + 65 fF, wire
+cp1eb p1eb 0 210f
+cp2eb p2eb 0 210f
+* storage lines, output side only: two wide gates a resonator, 73 + 73 fF on
+* the nfet lines and 128 + 128 fF on the pfet lines, wire
+cp1x1 p1x1 0 166f
+cp1ix1 p1ix1 0 166f
+cp2x2 p2x2 0 166f
+cp2ix2 p2ix2 0 166f
+cp1x1b p1x1b 0 276f
+cp1ix1b p1ix1b 0 276f
+cp2x2b p2x2b 0 276f
+cp2ix2b p2ix2b 0 276f
+* rst: 40 + 30 fF, wire
+crst rst 0 90f
+* rstb: 60 + 60 fF, wire
+crstb rstb 0 140f
 
-* the other blocks that the phase lines drive, on a supply of their own: the
-* CMFB clocks (40 fF on each line) and the summing-side storage phases (the
-* summing-side switches of both resonators and wire, 0.2 pF on each nfet line
-* and 0.3 pF on each pfet line)
-vnx vddn 0 {vddd}
-xcmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddn 0 kerbp_cmclk
-xsgate p1e p2e p1x1 p1ix1 p2x2 p2ix2 p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vddn 0 kerbp_sgate
-cc1 c1 0 40f
-cc1b c1b 0 40f
-cc2 c2 0 40f
-cc2b c2b 0 40f
-cs1 p1x1s 0 0.2p
-cs1b p1x1sb 0 0.3p
-cs2 p1ix1s 0 0.2p
-cs2b p1ix1sb 0 0.3p
-cs3 p2x2s 0 0.2p
-cs3b p2x2sb 0 0.3p
-cs4 p2ix2s 0 0.2p
-cs4b p2ix2sb 0 0.3p
+* The other blocks that the phase lines drive, each on a supply of its own
+vcx vddc 0 {vddd}
+vsx vdds 0 {vddd}
+xcmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddc 0 kerbp_cmclk
+xsgate p1e p2e p1x1 p1ix1 p2x2 p2ix2 p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vdds 0 kerbp_sgate
 
-* comparator clocks and the output buffer input
-cca ca 0 20f
-ccb cb 0 20f
-cclkout clkout 0 50f
+* CMFB clocks: 8 nfet and 4 pfet switch gates of 1 um in each OTA (14 and
+* 7 fF for both), 13 fF of wire
+cc1 c1 0 27f
+cc2 c2 0 27f
+cc1b c1b 0 20f
+cc2b c2b 0 20f
+
+* summing-side lines: the same gates as the output side, wire
+cs1 p1x1s 0 166f
+cs2 p1ix1s 0 166f
+cs3 p2x2s 0 166f
+cs4 p2ix2s 0 166f
+cs1b p1x1sb 0 276f
+cs2b p1ix1sb 0 276f
+cs3b p2x2sb 0 276f
+cs4b p2ix2sb 0 276f
+
+* comparator clocks: 13 fF of clock gates, 8 fF of wire
+cca ca 0 21f
+ccb cb 0 21f
+* capture clock: one buf_2 input, 10 fF of wire
+cclkout clkout 0 11f
 
 .control
 set num_threads=1
 save clk rst_n run p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1ix1 p2x2 p2ix2 ca cb clkout rst rstb i(vpg) i(vlog)
 + p1x1b p1ix1b p2x2b p2ix2b p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb
++ c1 c2 xcmclk.ka xcmclk.kb xcmclk.ck xcmclk.ckb i(vcx)
 tran 50p 205n
 
 * reset holds every phase low
@@ -216,6 +230,17 @@ let sleads[3] = h4 - k4
 let summing_lead_ns = 1e9 * vecmin(sleads)
 print summing_lead_ns
 
+* summing side opening after the early phase falls
+meas tran e1 when v(p1e)=$&vh fall=1 td=100n
+meas tran e2 when v(p2e)=$&vh fall=1 td=100n
+let slags = vector(4)
+let slags[0] = k1 - e1
+let slags[1] = k2 - e2
+let slags[2] = k3 - e1
+let slags[3] = k4 - e2
+let summing_open_ns = 1e9 * vecmax(slags)
+print summing_open_ns
+
 * slowest 10-90% edge on the loaded phase lines
 let edges = vector(12)
 let n = 0
@@ -229,11 +254,44 @@ end
 let edge_max_ps = 1e12 * vecmax(edges)
 print edge_max_ps
 
+* CMFB clocks after their phases, rising and falling
+meas tran a1r when v(p1)=$&vh rise=1 td=125n
+meas tran c1r when v(c1)=$&vh rise=1 td=125n
+meas tran a1f when v(p1)=$&vh fall=1 td=100n
+meas tran c1f when v(c1)=$&vh fall=1 td=100n
+meas tran a2r when v(p2)=$&vh rise=1 td=100n
+meas tran c2r when v(c2)=$&vh rise=1 td=100n
+meas tran a2f when v(p2)=$&vh fall=1 td=125n
+meas tran c2f when v(c2)=$&vh fall=1 td=125n
+let c1_rise_ps = 1e12 * (c1r - a1r)
+let c1_fall_ps = 1e12 * (c1f - a1f)
+let c2_rise_ps = 1e12 * (c2r - a2r)
+let c2_fall_ps = 1e12 * (c2f - a2f)
+let cmclk_skew_ps = abs(c1_rise_ps - c2_rise_ps)
+if abs(c1_fall_ps - c2_fall_ps) > cmclk_skew_ps
+  let cmclk_skew_ps = abs(c1_fall_ps - c2_fall_ps)
+end
+print c1_rise_ps c2_rise_ps c1_fall_ps c2_fall_ps cmclk_skew_ps
+
+* reset-mode clocking of kerbp_cmclk, idle while running
+let idle = vector(4)
+let n = 0
+foreach node xcmclk.ka xcmclk.kb xcmclk.ck xcmclk.ckb
+  meas tran hi max v($node) from=100n to=205n
+  meas tran lo min v($node) from=100n to=205n
+  let idle[n] = hi - lo
+  let n = n + 1
+end
+let cmclk_idle_v = vecmax(idle)
+print cmclk_idle_v
+
 * supply over two path cycles, phases and logic apart
 meas tran ipg avg i(vpg) from=106n to=152.72n
 meas tran ilog avg i(vlog) from=106n to=152.72n
 let supply_uw = -1e6 * (ipg + ilog) * $&vh * 2
 let logic_uw = -1e6 * ilog * $&vh * 2
-print supply_uw logic_uw
+meas tran icm avg i(vcx) from=106n to=152.72n
+let cmclk_uw = -1e6 * icm * $&vh * 2
+print supply_uw logic_uw cmclk_uw
 .endc
 .end

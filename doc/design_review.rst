@@ -84,14 +84,15 @@ Cases of the second review
      - high
      - Once the capacitor array is drawn, a configuration of kind models checks neither DRC nor LVS, so a swapped Cs1A and Cs1B plate would pass every row.
      - The drawn kerbp_res1_caps gets its own configuration of kind analog with its layout and the planted layout fault, and the resonator and modulator benches then take its extracted netlist.
-     - Stage two. Until then the drawn array and the layout fault stand in ``signoff/pending``.
+     - ``signoff run signoff/kerbp_res1_caps.toml``: Magic and KLayout DRC, netgen LVS, the row ``trim_centred`` at three corners, and the planted fault ``res1_caps_stub_short`` (every sampling unit's top plate on the vss lane), which LVS catches. In ``signoff/kerbp.toml`` every bench that holds RES1 simulates the array's extraction (doc/layout.rst).
 
 Changes to the plan since the review
 ------------------------------------
 
 Two blocks were added to the plan while the first stage was built, each to
-fix a failure that a run showed (doc/failures.rst). Neither has had the
-independent review that the plan had; each is covered by the runs named.
+fix a failure that a run showed (doc/failures.rst). Both were then read in a
+review of their own, whose cases follow this table; each is covered by the
+runs named.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +107,48 @@ independent review that the plan had; each is covered by the runs named.
    * - ``kerbp_sgate``: each storage capacitor's summing-side switch opens on the early phase, before its output side
      - Opening both sides together left the OTA's gap step on the summing nodes, which the next transfer gave to the other path: a resonator coefficient of -1.02 and a tone read 0.7 to 0.8 dB high.
      - ``modulator`` at every corner (``stf_tone``); ``res1_settle`` and ``res2_settle``.
+
+Review of the blocks added in the first cut
+-------------------------------------------
+
+A second review read ``kerbp_cmclk`` and ``kerbp_sgate`` with the resonators,
+the phase generator, their benches and the timing notes, by reading and
+arithmetic. The kick of T1 was then seen in the tt record of the ``modulator``
+bench. The rows below give each case with the run that shows it before and
+after the fix. Runs are ``signoff sim signoff/kerbp.toml BENCH --corner C``
+on schematic transistors, with the drawn array's extraction where it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - medium
+     - The summing-side storage phases closed 0.42 ns (nfet line) and 0.35 ns (pfet line) after p2 rose at ss_cold, -40 C, while the DAC enable follows p2 by 0.18 ns. Each transfer's DAC and input step reached the summing nodes with no feedback capacitor. ``res1_settle`` drove a 0.75 V step, not the worst one.
+     - ``res1_settle`` now drives the largest transfer of the 1-bit loop at full scale near 10.87 MHz (a step of 1.06 V differential, input against the opposite decision) and prints ``summing_peak_mv``. The nfet line of ``kerbp_sgate`` takes its storage phase through a pass gate held by the early phase, and the pfet line is one NAND, so both close 0.16 to 0.17 ns after p2, ahead of the DAC. The peak stays near 0.5 V, because most of it comes from the storage pair swapping onto the output and the OTA slewing, not from the late phases.
+     - ``res1_settle --corner ss_cold --at temp=-40``: settle_ns 12.02 before and 12.05 after, summing_peak_mv 509 before and 503 after (schematic array). On the extracted, shielded array with the final OTA and phase generator, ``res1_settle --corner ss_cold`` reads 13.54, 15.88 and 17.32 ns at -40, 27 and 85 C; CI prints every corner. ``summing_side_first`` 0.230 to 0.457 ns.
+   * - T2
+     - low
+     - The ``phasegen`` bench loaded p1x1, p1ix1, p2x2 and p2ix2 with 0.3 pF against about 0.17 pF in the design.
+     - Every line of the bench is loaded from the gates on it in both resonators, the OTAs, ``kerbp_cmclk`` and ``kerbp_sgate``, with 20 fF of wire, each stated beside its capacitor. The early lines got lighter too (p1e 0.13 pF), so the summing-side lead at ff_hot rose with the old ``kerbp_sgate`` from 0.091 to 0.111 ns, not fell. ff at -40 C is among the crossings.
+     - ``phasegen --corner ff_hot``: summing_lead_ns 0.245 with the new ``kerbp_sgate``. The crossings in doc/corners.rst.
+   * - T3
+     - low
+     - ``kerbp_cmclk``'s NOR pair toggled on CLK while running, and c2 fell 23 to 69 ps later after p2 than c1 after p1.
+     - The clock enters the NOR pair through NAND gates with rst, so the pair stands still once running and both selects see the same pull-up.
+     - ``phasegen``: c1 and c2 fall 197/233 ps (tt), 304/373 ps (ss_cold) and 150/173 ps (ff_hot) after p1 and p2 before the fix, and 197/197, 304/304 and 148/148 ps after. The bench prints ``cmclk_skew_ps`` and the row ``cmclk_match`` holds it within 5 ps.
+   * - T4
+     - style
+     - Sized devices in the OTA cores, boosters, bias and phase generation had labels but no reasons.
+     - Each sized device now carries its current, density or gm/ID point from tables/, or the delay and load it sets.
+     - Read in the sources.
+   * - T5
+     - budget
+     - The modulator record took 18.8 to 22.6 CPU minutes a corner on an idle machine against 15 minutes.
+     - Three settings were tried against a reference run (reltol 1e-4, 0.2 ns step bound) over the first 36 sampling instants at tt, and the full record was checked for each one kept. A trtol of 20 cut the CPU time by 42% with errors up to 0.8 mV (RES1) and 2.9 mV (RES2), twice the gear run's. Looser abstol, vntol and chgtol changed decisions within the first samples. Trapezoidal integration cut the CPU time by 45% with errors of 0.13 mV and 0.56 mV, a quarter to a half of gear's, and is kept.
+     - The tt record with trapezoidal integration: 12.2 CPU minutes against 24.2 for gear on the same loaded machine, stf_error_db -0.277 against -0.263, peaks 219 and 129 mV against 219 and 134 mV, power 4.339 against 4.334 mW. CI's figures are in the README.

@@ -112,8 +112,8 @@ Modulator record past its time-out
   Fix: a 1 ns step bound (the resonator outputs at the sampling instants
   moved by 60 uV or less against 0.2 ns over a 540 ns check), the same
   ngspice settings as signoff's runs, and a 30-minute bound on the bench,
-  which ``patience = 2`` doubles. The record still takes 22 to 25 CPU minutes
-  a corner (README, CPU time).
+  which ``patience = 2`` doubles. The record still took 22 to 25 CPU minutes
+  a corner, until trapezoidal integration halved it (design review, T5).
 
 Kit cells missing from the command bench
   Seen: ngspice stopped on an unknown ``sky130_fd_sc_hd__dlxbp_1`` in the
@@ -130,3 +130,76 @@ Phase generator bench lighter than the real lines
   slowest edges are 170 to 220 ps (aim 150 ps), and every phase row is still
   met; the new row ``summing_side_first`` holds the summing-side lead at
   0.091 ns or more.
+
+Phase generator bench loads, second pass
+  Seen: the storage lines of the ``phasegen`` bench carried 0.3 pF against
+  about 0.17 pF in the design, and the early lines 0.3 pF against 0.13 pF.
+  Cause: rounded loads that counted both sides of each storage pair on each
+  line. Fix: each line is loaded from the gates on it (design review, T2).
+
+Summing-side phases late against the DAC
+  Seen: at ss_cold, -40 C, the summing-side storage lines closed 0.35 to
+  0.42 ns after the transfer phase, the DAC enable 0.18 ns after it. Cause:
+  a NAND and two or three inverters behind the storage phase. Fix: a pass
+  gate on the nfet line and a single NAND on the pfet line (design review,
+  T1). The summing-node peak of about 0.5 V at the start of a transfer stayed,
+  because it comes from the storage pair swapping onto the output and the OTA
+  slewing.
+
+Non-overlap gap short at ff and -40 C
+  Seen: ``phasegen --corner ff_hot --at temp=-40`` read a gap of 0.452 ns
+  against the 0.5 ns floor, with 0.917 ns at ss, 1.98 V and 85 C. Cause: the
+  gap is a chain of gate delays, which spreads about 2:1 over the crossings.
+
+Simulator settings of the modulator record
+  Seen: looser abstol, vntol and chgtol, with or without a trtol of 20,
+  changed comparator decisions within the first samples of the record.
+  Cause: the comparator inputs sit a few millivolts apart at some decisions.
+  Fix: none of them is used; trapezoidal integration is (design review, T5).
+
+Capacitor array: floating vss lanes
+  Seen: the first drawn array read a trim centre error of 1.09 LSB while LVS
+  matched. Cause: the two vss lanes between the paths were joined to the vss
+  buses on their own side only, so the right-hand buses and half the dummies
+  floated, and LVS drops shorted dummies. Fix: every vss lane is joined at
+  every vss bus on both sides. Note that LVS alone does not see such a slip.
+
+Capacitor array: symmetry broken by a dummy tie
+  Seen: a geometry check of the half-turn symmetry failed at one corner
+  dummy. Cause: its tie to vss was placed by a rule that did not turn with
+  the array. Fix: the rule places ties in turned pairs.
+
+Capacitor array: summing plates against vss
+  Seen: with a vss lane in every gap, each Cs top plate carried 91 fF, 41 fF
+  of it to vss. Without the lanes the paths coupled (42 fF between storage
+  summing plates of A and B, 8.7 fF between Cs top plates). Fix: vss lanes
+  between the paths only, and vss beside the sensitive and storage-summing
+  buses.
+
+Capacitor array: trim step smaller than drawn for
+  Seen: the first placements spread each divider chain over five rows and
+  gave an LSB of 0.34 to 0.39 fF. Cause: the chain nodes' wiring loads the
+  series divider. Fix: placement cost terms that keep the chain units
+  together; the LSB is 0.44 fF at tt, against 0.725 fF for the schematic
+  without wiring (doc/layout.rst).
+
+Capacitor array: tone image of -29 dBc after extraction
+  Seen: the first drawn array read the 10.867 MHz tone's image at -29 dBc
+  and stf_error_db at -0.54 dB in the tt modulator record, against -54 dBc
+  and -0.33 dB with the schematic array. Runs of the same record with parts
+  of the extraction removed showed that the storage plates' parasitics do it:
+  with the coupling capacitors turned into capacitors to vss the image stayed
+  at -30 dBc; with only the storage summing plates' or only the storage output
+  plates' parasitics kept it was -54 and -53 dBc; with both it was -30 dBc.
+  The exact mechanism was not isolated. That array alternated path A and
+  path B every column, so each storage plate carried 254 to 466 fF, and the
+  paths coupled by 713 fF in all. Fix: each row holds one path, with vss
+  shields where an A row meets a B row. The storage plates now carry 196 to
+  350 fF, nothing couples A to B, and the image reads -51.9 dBc (stf_error_db
+  -0.33 dB) at tt.
+
+Tone image at ff_hot on the shielded array
+  Seen: the CI run of 2026-12-22 reads the 10.867 MHz tone's image at
+  -29.8 dBc and stf_error_db at -0.54 dB at ff_hot, against -51.9 and
+  -53.4 dBc at tt and ss_cold. Cause: not found yet. It is listed in
+  signoff/pending.

@@ -17,8 +17,23 @@ amplifier with a pfet_01v8 input pair. Its high threshold lets the output sit
 one VGS above the inputs. The PMOS cascodes are boosted by
 ``kerbp_boost_p``, an NMOS-input folded cascode, because a plain mirror load
 would put its input pair in triode at ss_cold. Both OTAs share the two
-booster cells. The booster references are set by a kit poly resistor carrying
-10 uA, so the cascode sources sit 0.25 V from their rails.
+booster cells.
+
+The booster references vrn and vrp set the VDS of the NMOS sinks and the PMOS
+sources. Each one is a self-cascode on a 10 uA feed, a diode stacked on a
+device of the same type that works in triode with its gate on the diode's
+gate. The reference is the VDS of the triode device, which scales with the
+overdrive of a device at a fixed current density, so it follows the VDSAT of
+the sinks and sources over process and temperature. vrn runs from 0.2 V at
+-40 C to 0.27 V at 85 C, and vrp sits 0.23 to 0.31 V below vdda. At every
+corner and both passive crossings this leaves 75 to 95 mV of margin on the
+sinks and 75 to 110 mV on the sources. The vrp reference is built in lvt,
+because the gate of its triode device sits only one lvt VGS below vrp, and
+its diode also gives vbpc, the gate bias of the booster cascodes. Poly
+resistors are avoided here, because their sheet resistance does not follow
+VDSAT. With the resistors at their low corner, ss transistors, 1.62 V and
+85 C, a reference of 10 uA in 24 um of res_high_po left the PMOS sources 8 mV
+from triode, and the gain fell to 72.5 dB.
 
 The common-mode loop drives the whole NMOS sink pair. Capacitor pair a senses
 the outputs in p1 and is refreshed between vcm and the ibn diode voltage in
@@ -74,6 +89,14 @@ Sizes
      - 3.5 x 3.5
      - 3 x 3
      - 
+   * - vrn reference, nfet_01v8 diode over triode device
+     - 12/0.5 over 1/1.2
+     - 12/0.5 over 1/1.2
+     - 10 / 10
+   * - vrp reference, pfet_01v8_lvt diode over triode device
+     - 1/0.35 over 1/0.6
+     - 1/0.35 over 1/0.6
+     - 10 / 10
 
 Mirror devices use equal finger widths (2 um NMOS, 4 um PMOS), because the
 kit bins the models by finger width.
@@ -83,10 +106,12 @@ Figures
 
 The figures below are from schematic transistors, run with ``signoff sim
 signoff/kerbp.toml ota_ac`` at each corner and at -40, 27 and 85 C on
-2026-12-22. Each range covers both OTAs and the three temperatures. The
-supply currents come from the operating-point runs made while the OTAs were
-sized, which are not a bench of the project; the ``modulator`` bench's
-``power_mw`` holds the whole macro.
+2026-12-22. The two crossings keep the transistors and supply of ss_cold and
+ff_hot and move the resistors and capacitors to the opposite extreme
+(``python3 benches/crossings.py --only ss_rc_low ff_rc_high --benches
+ota_ac``). Each range covers both OTAs and the three temperatures. The supply
+currents are the ``supply current`` line of the ota_ac log at 27 C. At tt
+they stay within the budget of 1.2 mA (OTA1) and 0.8 mA (OTA2).
 
 .. list-table::
    :header-rows: 1
@@ -95,33 +120,45 @@ sized, which are not a bench of the project; the ``modulator`` bench's
      - tt
      - ss_cold
      - ff_hot
+     - ss, passives low
+     - ff, passives high
    * - DC gain (dB)
-     - 82.5 to 91.0
-     - 82.7 to 90.9
-     - 79.9 to 89.6
+     - 85.5 to 91.3
+     - 84.3 to 90.4
+     - 85.6 to 91.7
+     - 84.1 to 90.2
+     - 85.8 to 91.8
    * - Differential phase margin (deg)
-     - 80.3 to 83.3
-     - 80.0 to 81.9
-     - 78.8 to 82.5
+     - 81.7 to 83.8
+     - 79.9 to 82.3
+     - 81.7 to 83.7
+     - 77.9 to 81.2
+     - 82.3 to 84.1
    * - Common-mode phase margin (deg)
-     - 91.0 to 94.3
-     - 77.0 to 91.3
-     - 90.6 to 94.6
+     - 91.4 to 95.2
+     - 78.4 to 92.5
+     - 90.9 to 95.3
+     - 85.0 to 97.7
+     - 90.4 to 93.8
    * - Booster phase margin (deg)
-     - 59.4 to 67.6
-     - 60.0 to 68.2
-     - 59.0 to 68.2
+     - 56.1 to 64.9
+     - 56.7 to 65.8
+     - 55.6 to 64.6
+     - 56.8 to 65.6
+     - 55.6 to 64.7
    * - Supply current at 27 C, OTA1 / OTA2 (mA)
-     - 1.17 / 0.78
+     - 1.19 / 0.78
      - 1.11 / 0.73
-     - 1.23 / 0.81
+     - 1.25 / 0.83
+     - 1.11 / 0.73
+     - 1.25 / 0.83
 
-The differential loop crosses unity near 100 MHz (OTA1) and 125 MHz (OTA2)
-at tt, from the runs made while the OTAs were sized, which are not a bench of
-the project; ota_ac does not print it. The swing sweep of the modulator
-bench (benches/ota_swing.sp, run by ``signoff sim signoff/kerbp.toml
-modulator`` on 2026-12-22) gives a 60 dB swing of 515 mV (OTA1) and 521 mV
-(OTA2) per side at ss_cold.
+The differential loop crosses unity near 100 MHz (OTA1) and 120 MHz (OTA2)
+at tt, as the unity-gain lines of the ota_ac log show. The swing sweep
+(benches/ota_swing.sp, which the ``modulator`` bench runs before its record)
+gives a 60 dB swing of 524 mV (OTA1) and 533 mV (OTA2) per side at ss_cold
+and -40 C. The same sweep at 85 C gives 424 mV and 436 mV, and 421 mV and
+434 mV with the passives low.
 
 Note that the per-side slew current equals the output branch current (about
 240 uA in OTA1 and 150 uA in OTA2), which gives roughly 150 V/us. This is
@@ -132,10 +169,10 @@ Headroom at ss_cold
 -------------------
 
 Operating points of OTA1 at ss, 1.62 V, -40 C with the outputs held 0.3 V
-above and below vcm (benches/ota_swing.sp servo, schematic). The table was
-made before the last trim of the OTA sizes in this stage and has not been
-made again since. The margin is
-VDS minus VDSAT, in mV, for the worse of the two output levels.
+above and below vcm (the servo of benches/ota_swing.sp, schematic). The
+margin is VDS minus VDSAT, in mV, for the worse of the two output levels and
+of the two sides. The last column repeats the margin at 85 C with the
+resistors and capacitors at their low corner.
 
 .. list-table::
    :header-rows: 1
@@ -144,62 +181,83 @@ VDS minus VDSAT, in mV, for the worse of the two output levels.
      - VDS (mV)
      - VDSAT (mV)
      - Margin (mV)
+     - Margin at 85 C, passives low (mV)
    * - Tail
-     - 251
+     - 249
      - 103
-     - 148
+     - 146
+     - 56
    * - Input
-     - 1129
+     - 1138
      - 138
-     - 991
+     - 1000
+     - 913
    * - PMOS source
-     - 237
+     - 230
      - 152
-     - 85
+     - 78
+     - 86
    * - PMOS cascode
-     - 274
-     - 151
-     - 123
+     - 283
+     - 144
+     - 139
+     - -18
    * - NMOS cascode
-     - 277
-     - 78
-     - 199
-   * - NMOS sink
-     - 229
-     - 112
-     - 117
-   * - boost_n tail
-     - 223
-     - 152
-     - 71
-   * - boost_n input
-     - 444
-     - 62
-     - 382
-   * - boost_n load
-     - 941
-     - 130
-     - 810
-   * - boost_p tail
-     - 525
-     - 102
-     - 423
-   * - boost_p input
-     - 862
-     - 78
-     - 784
-   * - boost_p source
-     - 229
-     - 152
-     - 77
-   * - boost_p cascode
-     - 836
-     - 130
-     - 706
-   * - boost_p load
-     - 523
+     - 310
+     - 75
+     - 235
      - 121
+   * - NMOS sink
+     - 194
+     - 108
+     - 85
+     - 92
+   * - boost_n tail
+     - 252
+     - 152
+     - 100
+     - 180
+   * - boost_n input
+     - 462
+     - 62
      - 401
+     - 213
+   * - boost_n load
+     - 803
+     - 132
+     - 671
+     - 572
+   * - boost_p tail
+     - 530
+     - 102
+     - 428
+     - 384
+   * - boost_p input
+     - 746
+     - 79
+     - 667
+     - 550
+   * - boost_p source
+     - 325
+     - 152
+     - 173
+     - 200
+   * - boost_p cascode
+     - 500
+     - 152
+     - 349
+     - 207
+   * - boost_p load
+     - 540
+     - 125
+     - 415
+     - 438
+
+The triode devices of the two references are left out, because they work in
+triode by design. With the passives low at 85 C, the PMOS cascode of the
+upper output is 18 mV short of the model's VDSAT at 0.3 V of swing, but the
+OTA still holds 60 dB of gain out to 421 mV. The tail margin depends on VCMI
+from ``kerbp_bias`` and falls to 56 mV with the passives low at 85 C.
 
 Testbenches
 -----------

@@ -330,8 +330,15 @@ replaces them.
 Parasitic estimates
 -------------------
 
+In kerbp_res1 the drawn array's extraction now gives every plate net its
+capacitance (doc/layout.rst), and kerbp_res1 keeps only the summing and
+output nodes' estimates and 1 to 3 fF for each plate net's run from the
+array's edge to its switches. The table below gives the estimates as they
+were made for both resonators; kerbp_res2, whose array is not drawn yet,
+still carries them.
+
 The kit's MIM model has no bottom-plate capacitance. It is added in
-kerbp_res1 and kerbp_res2 as 1.2 fF to vss for each unit whose bottom plate
+kerbp_res2 as 1.2 fF to vss for each unit whose bottom plate
 sits on a net, from the Magic extraction values of sky130A for met3 to
 substrate (12.4 aF/um2 and 41 aF/um on a plate of about 5.1 um by 5.1 um). This
 is 2.4% of the unit. Wires are taken at 0.1 fF/um over the lengths of a first
@@ -414,12 +421,15 @@ Settling
 
 The testbenches ``benches/res1_settle.sp`` and ``benches/res2_settle.sp`` run
 the real encoder, phase generator and bias with a 42.8 MHz clock through 50
-ohm, release RST_N at 5 ns and drive four slots whose input and decisions make
-the fourth transfer the largest step, from -0.33 V to +0.33 V differential. The
+ohm and release RST_N. ``res1_settle`` drives the largest transfer that the
+1-bit loop allows (doc/timing.rst), a step of about 1.05 V differential;
+``res2_settle`` drives four slots whose input and decisions make the fourth
+transfer the largest step, from -0.33 V to +0.33 V differential. The
 first resonator is loaded by the second resonator's sampling network (its
 switches and 0.5 pF capacitors, with the bottom plates returning from the
 reference that gives the largest kick). The second is loaded by both
 comparators. The figure ``settle_ns`` is the time from the rising edge of the
 transfer phase until the differential output stays within 0.1% of the step of
 its value 0.1 ns before the falling edge of p2e. The testbench also prints
-``step_v``, which must be close to 0.66 V for the figure to mean anything.
+``step_v``, which must be close to 1.05 V (RES1) or 0.66 V (RES2) for the figure
+to mean anything.

@@ -6,7 +6,11 @@ The clock pin runs at 42.8 MHz. Every slot is one clock period (T = 23.36 ns) an
 Phase generation
 ----------------
 
-The encoder's ``ga`` is high from the middle of p1 to the middle of p2, and ``gb`` is its complement. Each slot end is a pulse, ``ka = NOR(gb, CLK)`` for the end of p1 and ``kb = NOR(ga, CLK)`` for the end of p2. Because ``ga`` and ``gb`` settle half a slot before the falling clock edge, CLK is the last input to arrive, and the falling edges of p1e and p2e come from the falling clock edge through identical gates and drivers. The pulses kill the two sides of a cross-coupled NOR pair. Each side turns on only after the other side's loaded output line has fallen and a delay chain has passed, which sets the non-overlap gap. The late phases (p1, p2) fall after the early ones (p1e, p2e) by a delay chain, and both rise together.
+The encoder's ``ga`` is high from the middle of p1 to the middle of p2, and ``gb`` is its complement. Each slot end is a pulse, ``ka = NOR(gb, CLK)`` for the end of p1 and ``kb = NOR(ga, CLK)`` for the end of p2. Because ``ga`` and ``gb`` settle half a slot before the falling clock edge, CLK is the last input to arrive, and the falling edges of p1e and p2e come from the falling clock edge through identical gates and drivers. The pulses kill the two sides of a cross-coupled NOR pair. Each side turns on only after the other side's late driver has switched off and a feedback delay has passed, which sets the non-overlap gap. The late phases (p1, p2) fall after the early ones (p1e, p2e) by a second delay, and both rise together.
+
+Both delays are RC delays rather than gate chains. A ``res_high_po`` resistor discharges an nfet gate capacitor, and an lvt inverter detects the node at about half the supply. The resistor and the gate oxide move in opposite directions over the process corners, and neither moves with the supply, so the delays spread by about 1.4:1 over the corners and crossings where a chain of gates spreads by 2:1. The lvt detector keeps enough overdrive at ss, 1.62 V and -40 C that its own lag stays below 0.1 ns.
+
+The feedback starts at the input of the other side's late driver (``nla``, ``nlb``) rather than at its phase line, so the driver delays of p1 and p2 cancel and the gap is the feedback delay plus 0.02 to 0.07 ns. The gap therefore assumes the line loads listed under Results. If you add 10% to the load of the p1 lines, the gap from p1 to p2 shrinks by about 5 ps at tt.
 
 The storage phases are gated copies of p1 and p2 (``p1x1 = p1 AND x1`` and so on). ``x1`` toggles on the rising clock edge in the middle of p2 and ``x2`` in the middle of p1, so neither moves while its phase is on.
 
@@ -20,20 +24,20 @@ Times below are from the CLK falling edge that starts the slot, at tt. The figur
      - Falls at
      - Drives
    * - p1, p1b (inverse)
-     - 1.55 ns into the even slot
-     - 0.88 ns into the next slot
+     - 1.6 ns into the even slot
+     - 0.86 ns into the next slot
      - RES1 path A transfer, RES2 Cs2A input side, Cs1B input side
    * - p1e, p1eb
      - with p1
-     - 0.55 ns into the next slot (sampling instant)
+     - 0.54 ns into the next slot (sampling instant)
      - summing-side plates of Cs1B and Cs2A
    * - p2, p2b
-     - 1.55 ns into the odd slot
-     - 0.88 ns into the next slot
+     - 1.6 ns into the odd slot
+     - 0.86 ns into the next slot
      - RES1 path B transfer, RES2 Cs2B input side, Cs1A input side
    * - p2e, p2eb
      - with p2
-     - 0.55 ns into the next slot (sampling instant)
+     - 0.54 ns into the next slot (sampling instant)
      - summing-side plates of Cs1A and Cs2B
    * - p1x1, p1ix1 (and inverses)
      - with p1 when x1 (ix1) is high
@@ -43,14 +47,30 @@ Times below are from the CLK falling edge that starts the slot, at tt. The figur
      - with p2 when x2 (ix2) is high
      - with p2
      - storage switches of RES1 path B and RES2 path A
+   * - p1x1s, p1ix1s (and inverses)
+     - 0.06 ns after p1x1 (p1ix1), the inverse 0.1 ns after
+     - 0.15 ns after p1e falls, the inverse 0.17 ns after
+     - summing-side storage switches of RES1 path A and RES2 path B
+   * - p2x2s, p2ix2s (and inverses)
+     - 0.06 ns after p2x2 (p2ix2), the inverse 0.1 ns after
+     - 0.15 ns after p2e falls, the inverse 0.17 ns after
+     - summing-side storage switches of RES1 path B and RES2 path A
    * - ca
-     - 0.01 ns after p2e falls
+     - 0.03 ns after p2e falls
      - when p2e rises
      - comparator A clock
    * - cb
-     - 0.01 ns after p1e falls
+     - 0.03 ns after p1e falls
      - when p1e rises
      - comparator B clock
+   * - c1, c1b (inverse)
+     - 0.17 ns after p1 rises
+     - 0.20 ns after p1 falls
+     - OTA CMFB capacitors, both OTAs
+   * - c2, c2b
+     - 0.17 ns after p2 rises
+     - 0.20 ns after p2 falls
+     - OTA CMFB capacitors, both OTAs
    * - clkout
      - 12.2 ns into the odd slot
      - 12.2 ns into the even slot
@@ -59,6 +79,20 @@ Times below are from the CLK falling edge that starts the slot, at tt. The figur
      - when RST_N falls
      - at the start of the first even slot after RST_N rises
      - resonator clearing switches
+
+Summing-side storage phases
+---------------------------
+
+``kerbp_sgate`` makes the phases of the summing-side storage switches. Each is its storage phase AND the early phase of the same slot, so the summing side opens before the output side, as a top plate does in bottom-plate sampling. Otherwise the OTA, left without feedback in the non-overlap gap, would leave part of its output on the summing nodes for the other path.
+
+The summing side must also close no later than the DAC enables, which switch one gate after p1 or p2, or the DAC step reaches the summing nodes with no feedback capacitor in place. The nfet line (``p1x1s`` and so on) therefore takes its storage phase through a pass gate that the early phase holds open, and a clamp pulls it low when the early phase falls. The pfet line (``p1x1sb`` and so on) is one NAND of the storage phase and the early phase. At ss_cold the summing side closes 0.16 to 0.17 ns after p2 rises, ahead of the DAC enable at 0.18 ns, and it opens 0.13 to 0.27 ns after the early phase falls.
+
+The early phase drives the pass gates, clamps and NANDs directly, which adds about 70 fF to p1e and p2e. While the early phase is high, each storage line also drives its summing-side line through the pass gate.
+
+CMFB clocks
+-----------
+
+``kerbp_cmclk`` makes the clocks of the OTAs' switched-capacitor CMFB. In reset (rst high), c1 and c2 are non-overlapping phases of CLK from a cross-coupled NOR pair, so the CMFB settles the output common modes while RST_N is low. Once running, one AOI22 per line selects p1 and p2, and c1 and c2 follow them two gate delays later. The clock reaches the NOR pair through NAND gates with rst, so the clock gates and the NOR pair stay still while running. Both selects then have the same pull-up, and c1 and c2 follow their phases within 1 ps of each other. At the reset release, c2 carries one pulse of about 0.3 ns between the slot boundary and the fall of rst.
 
 Comparators
 -----------
@@ -112,18 +146,6 @@ Encoder and phase generator ports
      - supply
      - digital supply and ground
 
-``kerbp_cmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddd vss`` makes the OTAs' CMFB
-clocks. In reset (rst high) c1 and c2 are non-overlapping phases of CLK from a
-cross-coupled NOR pair; once running, an AOI22 per line selects p1 and p2, so
-that the CMFB capacitors switch two gate delays after the phase edges.
-
-``kerbp_sgate p1e p2e p1x1 p1ix1 p2x2 p2ix2 p1x1s p1x1sb p1ix1s p1ix1sb p2x2s
-p2x2sb p2ix2s p2ix2sb vddd vss`` makes the summing-side storage phases: each is
-its storage phase AND the early phase of the same slot, through a NAND and two
-(pfet line) or three (nfet line) inverters. The summing-side switch of a
-storage capacitor therefore opens about 0.1 ns after the early phase falls,
-before the output-side switch, and closes a few gate delays after it.
-
 ``kerbp_outbuf`` holds the kit latches that copy each decision for RES2 and the
 ``buf_2`` drivers of DOUTA, DOUTB and CLKOUT.
 
@@ -131,6 +153,8 @@ The subcircuit lines are::
 
    kerbp_encoder clk rst_n ga gb x1 ix1 x2 ix2 run vddd vss
    kerbp_phasegen clk rst_n ga gb x1 ix1 x2 ix2 run <phase bus> ca cb clkout vddd vss
+   kerbp_cmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddd vss
+   kerbp_sgate p1e p2e p1x1 p1ix1 p2x2 p2ix2 p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vddd vss
 
 Building the encoder netlist
 ----------------------------
@@ -144,9 +168,51 @@ The encoder is synthesised with Yosys and converted to a SPICE subcircuit of kit
 Results
 -------
 
-The figures below are schematic transistors, with the encoder as its synthesised netlist of kit cells. They come from ``signoff sim signoff/kerbp.toml phasegen --corner C`` and ``signoff sim signoff/kerbp.toml comparator --corner C``, with the encoder cell read as a schematic so that the kit supplies its cells. Each phase line is loaded with the switch gates of both resonators and 20 fF of wire, from the phase-line loads in doc/resonator.rst, rounded up: 0.5 pF on p1b and p2b and 0.3 pF elsewhere. The bench also drives ``kerbp_cmclk`` and ``kerbp_sgate`` from the phase lines, on a supply of their own, with the summing-side switches as the load of ``kerbp_sgate``. The phase generator figures are from the runs of 2026-12-22 with these loads; the comparator figures are from the runs of the same day. Gaps and leads are taken at half the supply. The gap figures take the worst of the true, inverse and early lines.
+The figures below are schematic transistors, with the encoder as its synthesised netlist of kit cells. The phase generator figures come from ``signoff sim signoff/kerbp.toml phasegen --corner C``. The crossings keep the corner's models and passives and move the supply or the temperature with ``--at`` (for example ``--corner ss_cold --at vddd=1.98 --at temp=85``), as the column heads show. The bench drives ``kerbp_cmclk`` and ``kerbp_sgate`` from the phase lines, each on a supply of its own, and loads every line as the design does. Gaps and leads are taken at half the supply, and the gap figures take the worst of the true, inverse and early lines.
 
-.. list-table::
+.. list-table:: Phase-line loads in the phasegen bench
+   :header-rows: 1
+
+   * - Line
+     - Load (fF)
+     - Made of
+   * - p1, p2
+     - 313
+     - 200 + 90 fF of switch gates in RES1 and RES2, 3 fF of decision-copy latch, 20 fF of wire
+   * - p1b, p2b
+     - 510
+     - 340 + 150 fF of switch gates, wire
+   * - p1e, p2e
+     - 130
+     - 75 + 35 fF of switch gates, wire, with ``kerbp_sgate`` on top
+   * - p1eb, p2eb
+     - 210
+     - 125 + 65 fF of switch gates, wire
+   * - p1x1, p1ix1, p2x2, p2ix2
+     - 166
+     - 73 + 73 fF of output-side switch gates, wire, with ``kerbp_sgate`` on top
+   * - their inverses
+     - 276
+     - 128 + 128 fF of output-side switch gates, wire
+   * - summing-side lines, nfet and pfet
+     - 166 and 276
+     - the same gates on the summing side, wire
+   * - rst, rstb
+     - 90 and 140
+     - 40 + 30 and 60 + 60 fF of reset gates, wire, with ``kerbp_cmclk`` on top
+   * - c1, c2 and c1b, c2b
+     - 27 and 20
+     - 14 and 7 fF of CMFB switch gates in both OTAs, 13 fF of wire
+   * - ca, cb
+     - 21
+     - 13 fF of comparator clock gates, 8 fF of wire
+   * - clkout
+     - 11
+     - one buf_2 input, 10 fF of wire
+
+The switch-gate figures are those of Resonators, Phase-line loads. Each storage line carries half of that table's figure, because the summing-side switches hang on the lines of ``kerbp_sgate``.
+
+.. list-table:: Phase generator
    :header-rows: 1
 
    * - Figure
@@ -154,46 +220,148 @@ The figures below are schematic transistors, with the encoder as its synthesised
      - tt
      - ss_cold
      - ff_hot
+     - ff_hot, -40 C
+     - ff_hot, 1.62 V
+     - ss_cold, 1.98 V, 85 C
+     - ss_cold, 85 C
    * - gap_p1p2_ns (worst)
      - 0.5 to 1
-     - 0.656
-     - 0.894
-     - 0.524
+     - 0.719
+     - 0.844
+     - 0.643
+     - 0.594
+     - 0.653
+     - 0.811
+     - 0.832
+   * - gap_p2p1_ns (worst)
+     - 0.5 to 1
+     - 0.719
+     - 0.845
+     - 0.643
+     - 0.598
+     - 0.653
+     - 0.810
+     - 0.832
    * - gap_max_ns
      - 0.5 to 1
-     - 0.696
-     - 0.937
-     - 0.563
+     - 0.782
+     - 0.920
+     - 0.697
+     - 0.650
+     - 0.719
+     - 0.876
+     - 0.914
    * - early_lead_ns
      - 0.2 to 0.5
-     - 0.329
-     - 0.430
-     - 0.259
+     - 0.316
+     - 0.374
+     - 0.293
+     - 0.266
+     - 0.296
+     - 0.369
+     - 0.379
    * - skew_ps (p1e against p2e)
-     - at most 2
-     - 0.81
-     - -0.79
-     - 0.51
+     - -2 to 2
+     - 0.26
+     - 0.02
+     - 0.02
+     - 0.00
+     - -0.01
+     - 0.18
+     - 0.02
    * - storage_overlap_ns
-     - below 0
-     - -0.63
+     - at most 0
+     - -0.74
      - -0.87
-     - -0.50
+     - -0.65
+     - -0.62
+     - -0.67
+     - -0.82
+     - -0.85
    * - summing_lead_ns (summing side opens first)
      - at least 0.05
-     - 0.128
-     - 0.145
-     - 0.091
+     - 0.286
+     - 0.307
+     - 0.264
+     - 0.245
+     - 0.259
+     - 0.338
+     - 0.340
+   * - summing_open_ns (after the early phase)
+     -
+     - 0.169
+     - 0.263
+     - 0.133
+     - 0.129
+     - 0.169
+     - 0.166
+     - 0.224
    * - edge_max_ps (10 to 90%)
      - about 150
      - 174
-     - 220
-     - 170
+     - 222
+     - 173
+     - 131
+     - 205
+     - 188
+     - 233
+   * - c1_rise_ps, c2_rise_ps (after p1, p2)
+     -
+     - 169, 170
+     - 246, 247
+     - 132, 132
+     - 119, 119
+     - 180, 180
+     - 176, 177
+     - 249, 249
+   * - c1_fall_ps, c2_fall_ps
+     -
+     - 197, 197
+     - 305, 305
+     - 149, 149
+     - 140, 140
+     - 200, 200
+     - 196, 196
+     - 279, 279
+   * - cmclk_idle_v (clock gates and NOR pair while running)
+     -
+     - 0.074
+     - 0.079
+     - 0.076
+     - 0.072
+     - 0.072
+     - 0.086
+     - 0.080
    * - supply_uw (phases and encoder)
      - 1500 at tt
-     - 470
-     - 369
-     - 644
+     - 448
+     - 347
+     - 633
+     - 549
+     - 392
+     - 556
+     - 360
+   * - cmclk_uw
+     -
+     - 10.5
+     - 8.4
+     - 14.1
+     - 12.6
+     - 9.0
+     - 13.1
+     - 8.6
+
+The gap holds 0.59 to 0.85 ns over every corner and crossing, and the longest gap on any line (gap_max_ns) is at most 0.92 ns. It is shortest at ff, 1.98 V and -40 C and longest at ss_cold, where the resistor is at its high corner and the gates are slowest. The early lead holds 0.27 to 0.38 ns. The rows of the specification are judged at the three corners only. The slowest edges (the 0.51 pF inverse lines) are above the 150 ps aim, and the settling benches, which drive the real switches, meet their rows with them. cmclk_idle_v is the largest swing of the clock gates and the NOR pair after the release, and the 70 to 90 mV left is coupling from c1 and c2. No mismatch run has been made yet, so the skew figure is systematic only.
+
+
+.. list-table:: Comparator, from ``signoff sim signoff/kerbp.toml comparator --corner C``
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - tt
+     - ss_cold
+     - ff_hot
    * - decision_ns at 1 mV
      - at most 1 at ss_cold
      - 0.39
@@ -215,4 +383,28 @@ The figures below are schematic transistors, with the encoder as its synthesised
      - 3.9
      - 7.9
 
-The slowest edges (170 to 220 ps, on the 0.5 pF inverse lines) are above the 150 ps aim; the settling benches and the modulator record, which drive the real switches, meet their rows with them. No mismatch run has been made yet, so the skew figure is systematic only.
+The first resonator's settling bench drives the worst transfer that the loop allows. Path B takes a full-scale input (-0.6 V differential) against the decision +1, from a stored -0.46 V, while the output holds path A at -0.35 V, so the output steps by about +1.04 V. These states come from the behavioural loop (``kerbp/loop.py``) at full scale near 10.87 MHz. Besides ``settle_ns`` and ``step_v``, the bench prints ``summing_peak_mv``, the largest differential voltage on OTA1's summing nodes in the first nanosecond after p2 rises. The figures come from the CI run of commit 8922ae6 on 2026-12-22, which runs ``res1_settle`` at each corner at -40, 27 and 85 C, with the capacitor array of RES1 read from its extraction (``signoff sim signoff/kerbp.toml res1_settle --corner C`` runs one corner).
+
+.. list-table:: First resonator, worst transfer
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns at -40, 27, 85 C (at most 18)
+     - summing_peak_mv at -40, 27, 85 C
+     - step_v
+   * - tt
+     - 13.22, 15.00, 16.19
+     - 403, 403, 404
+     - 1.05
+   * - ss_cold
+     - 13.54, 15.88, 17.32
+     - 396, 396, 398
+     - 1.05
+   * - ff_hot
+     - 12.75, 14.41, 15.52
+     - 394, 393, 392
+     - 1.05
+
+Note that the worst transfer leaves 0.68 ns of the 18 ns bound at ss_cold and 85 C.
+
+Most of the summing-node peak comes from the storage capacitors, which connect the stored value of path B to an output that still holds path A, and from the OTA slewing to the new value, not from the DAC step.

@@ -3,52 +3,62 @@
 .subckt kerbp_ota2_core inp inn outp outn vcm vcmi p1 p1b p2 p2b ibn vdda vss
 + xnp xnn gnp gnn xpp xpn gpp gpn vrn vrp vbp vbpc cmsense cmctrl
 
-* reference diode for the ibn current
+* reference diode for the ibn current, 5 uA/um like every NMOS mirror
 xbn ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS bias diode and its feed
+* PMOS bias diode and its feed, 10 uA at 2.5 uA/um like the PMOS sources
 xbpfeed vbp ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbpdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * booster reference for the NMOS cascode sources
-xvrnsrc vrn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvrnres vrn vss vss sky130_fd_pr__res_high_po w=0.35 l=24
+* vrn is the VDS of the triode device in a self-cascode, so it follows the
+* sink VDSAT over process and temperature, not the poly sheet resistance
+xvrnsrc vrng vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* diode, 0.8 uA/um, near weak inversion
+xvrntop vrng vrng vrn vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=1.74 ps=6.32
+* triode, vrn 0.2 V at -40 C to 0.27 V at 85 C, 75 to 95 mV above the sink VDSAT
+xvrnbot vrn vrng vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * booster reference for the PMOS cascode sources and the booster cascode bias
-xvrpres vdda vrp vss sky130_fd_pr__res_high_po w=0.35 l=24
-xvrpdiode vbpc vbpc vrp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The same self-cascode in lvt puts vrp 0.23 to 0.31 V below vdda, 75 to
+* 110 mV above the source VDSAT, and vbpc one diode VGS below vrp.
+* diode, 10 uA/um, narrow so the booster folding sources keep 170 mV of margin
+xvrpdiode vbpc vbpc vrp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* triode, lvt because its gate sits only one lvt VGS below vrp
+xvrpbot vrp vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvrpsink vbpc ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail
+* tail, 320 uA at 5 uA/um, the OTA1 density on the RES2 budget (0.8 mA)
 xtail tail ibn vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=32 ad=9.28 as=9.86 pd=9.28 ps=13.86
 
-* input pair
+* input pair, 160 uA each at 11.4 uA/um, gm/ID 9.1: crossover near 125 MHz in RES2
 xinp xpn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16
 xinn xpp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16
 
-* PMOS current sources
+* PMOS current sources, about 300 uA each at 2 uA/um, gm/ID 10.3, as in OTA1
 xsrcp xpp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=148 l=0.5 nf=37 ad=20.88 as=23.2 pd=18.44 ps=19.6
 xsrcn xpn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=148 l=0.5 nf=37 ad=20.88 as=23.2 pd=18.44 ps=19.6
 
-* PMOS cascodes
+* PMOS cascodes, about 140 uA at 1.75 uA/um, lvt for headroom at the upper swing end
 xcpp outp gpp xpp vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
 xcpn outn gpn xpn vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
 
-* NMOS cascodes
+* NMOS cascodes, about 140 uA at 3.5 uA/um, gm/ID 17, short L for a high second pole
 xcnp outp gnp xnp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 xcnn outn gnn xnn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 
-* NMOS sinks, set by the common-mode loop
+* NMOS sinks, set by the common-mode loop, about 140 uA at 4.4 uA/um, gm/ID 13, as in OTA1
 xsnkp xnp cmctrl vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
 xsnkn xnn cmctrl vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=16 ad=4.64 as=5.22 pd=4.64 ps=9.22
 
-* common-mode capacitors, pair a sensing in p1 and pair b in p2
+* common-mode capacitors, pair a sensing in p1 and pair b in p2; about 22 fF each, scaled to the lighter RES2 load
 xccap tap cas sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xccan tan can sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xccbp tbp cbs sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xccbn tbn cbn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* sense through pair a in p1, refresh it in p2
+* sense through pair a in p1, refresh it in p2; minimum lvt gates, since they
+* only pass the common mode into a few tens of fF
 xswapn tap p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswapp tap p1b outp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswann tan p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -151,57 +151,63 @@ xcaps sa_p ba_p sa_n ba_n sb_p bb_p sb_n bb_n
 + caa_s caa_o cba_s cba_o cab_s cab_o cbb_s cbb_o
 + vcm vss kerbp_res1_caps
 
-* Estimated wire loads and MIM bottom plates
-* Bottom plate (met3) to substrate is taken as 1.2 fF a unit, from the Magic
-* extraction values of sky130A (12.4 aF/um2, 41 aF/um on a 5.1 um plate).
-* Wires are taken at 0.1 fF/um over the lengths of a first floorplan.
+* Estimated wire loads outside the drawn array
+* The array's own plates and wiring come from its extraction. What is left is
+* the summing and output nodes and each plate net's run from the array's edge
+* to its switches, at 0.1 fF/um over the lengths of a first floorplan.
 cwsp sp vss 15f
 cwsn sn vss 15f
 cwop outp vss 30f
 cwon outn vss 30f
+* Sampling and storage plates, 30 um each
 cwsap sa_p vss 3f
-cwbap ba_p vss 17f
+cwbap ba_p vss 3f
 cwsan sa_n vss 3f
-cwban ba_n vss 17f
+cwban ba_n vss 3f
 cwsbp sb_p vss 3f
-cwbbp bb_p vss 17f
+cwbbp bb_p vss 3f
 cwsbn sb_n vss 3f
-cwbbn bb_n vss 17f
+cwbbn bb_n vss 3f
 cwcaas caa_s vss 3f
-cwcaao caa_o vss 65f
+cwcaao caa_o vss 3f
 cwcbas cba_s vss 3f
-cwcbao cba_o vss 65f
+cwcbao cba_o vss 3f
 cwcabs cab_s vss 3f
-cwcabo cab_o vss 65f
+cwcabo cab_o vss 3f
 cwcbbs cbb_s vss 3f
-cwcbbo cbb_o vss 65f
-cwkap1 ka_p1 vss 3.4f
-cwkap3 ka_p3 vss 3.4f
-cwmap ma_p vss 2f
-cwgap3 ga_p3 vss 11.6f
-cwgap2 ga_p2 vss 6.8f
-cwgap1 ga_p1 vss 4.4f
-cwgap0 ga_p0 vss 3.2f
-cwkan1 ka_n1 vss 3.4f
-cwkan3 ka_n3 vss 3.4f
-cwman ma_n vss 2f
-cwgan3 ga_n3 vss 11.6f
-cwgan2 ga_n2 vss 6.8f
-cwgan1 ga_n1 vss 4.4f
-cwgan0 ga_n0 vss 3.2f
-cwkbp1 kb_p1 vss 3.4f
-cwkbp3 kb_p3 vss 3.4f
-cwmbp mb_p vss 2f
-cwgbp3 gb_p3 vss 11.6f
-cwgbp2 gb_p2 vss 6.8f
-cwgbp1 gb_p1 vss 4.4f
-cwgbp0 gb_p0 vss 3.2f
-cwkbn1 kb_n1 vss 3.4f
-cwkbn3 kb_n3 vss 3.4f
-cwmbn mb_n vss 2f
-cwgbn3 gb_n3 vss 11.6f
-cwgbn2 gb_n2 vss 6.8f
-cwgbn1 gb_n1 vss 4.4f
-cwgbn0 gb_n0 vss 3.2f
+cwcbbo cbb_o vss 3f
+* Trim groups, 20 um each, and the divider nodes to their reset switches
+cwgap3 ga_p3 vss 2f
+cwgap2 ga_p2 vss 2f
+cwgap1 ga_p1 vss 2f
+cwgap0 ga_p0 vss 2f
+cwgan3 ga_n3 vss 2f
+cwgan2 ga_n2 vss 2f
+cwgan1 ga_n1 vss 2f
+cwgan0 ga_n0 vss 2f
+cwgbp3 gb_p3 vss 2f
+cwgbp2 gb_p2 vss 2f
+cwgbp1 gb_p1 vss 2f
+cwgbp0 gb_p0 vss 2f
+cwgbn3 gb_n3 vss 2f
+cwgbn2 gb_n2 vss 2f
+cwgbn1 gb_n1 vss 2f
+cwgbn0 gb_n0 vss 2f
+cwkap1 ka_p1 vss 1f
+cwkap2 ka_p2 vss 1f
+cwkap3 ka_p3 vss 1f
+cwmap ma_p vss 1f
+cwkan1 ka_n1 vss 1f
+cwkan2 ka_n2 vss 1f
+cwkan3 ka_n3 vss 1f
+cwman ma_n vss 1f
+cwkbp1 kb_p1 vss 1f
+cwkbp2 kb_p2 vss 1f
+cwkbp3 kb_p3 vss 1f
+cwmbp mb_p vss 1f
+cwkbn1 kb_n1 vss 1f
+cwkbn2 kb_n2 vss 1f
+cwkbn3 kb_n3 vss 1f
+cwmbn mb_n vss 1f
 
 .ends kerbp_res1

@@ -9,15 +9,20 @@ own 1-bit comparator and DAC. Path B's first sampling capacitors carry a 4-bit
 trim of the A to B path mismatch. The macro runs from 1.8 V (1.62 to 1.98 V,
 -40 to 85 C).
 
-This is the first stage: every block of the modulator is a first-cut
-transistor circuit, and the whole modulator does its job at the typical
-corner. Nothing is drawn yet; the model, the trim procedure, the encoder's
-flow and the datasheet come later (see `signoff/pending`).
+This is the second stage. Every block is a transistor circuit, the corners
+and their crossings are closed, and the first resonator's unit capacitor array
+(`kerbp_res1_caps`) is drawn by a gdstk script, clean in Magic DRC and netgen
+LVS, and extracted. Every bench that holds the first resonator simulates that
+extraction. The model, the trim procedure, the encoder's flow and the
+datasheet come later, and the path mismatch is still wider than the trim can
+reach (see `signoff/pending` and doc/corners.rst).
 
 Every figure below says where it comes from: the **model**, the
 **schematic** (hand-written SPICE transistors with junction areas and
-estimated wire loads), or an **extracted** layout. All figures in this
-release are schematic figures.
+estimated wire loads), or an **extracted** layout. In this release a figure
+marked "extracted array" comes from schematic transistors with the first
+resonator's drawn capacitor array as extracted by Magic (capacitance only);
+the second resonator's array is still a schematic with estimated loads.
 
 ## Block diagram
 
@@ -41,52 +46,67 @@ CLKOUT, in the middle of the odd slot, and the output stream is A then B.
 
 ## Results
 
-Each value is the worst over the corners and temperatures that its row names,
-from schematic transistors. "Run" is the command that made it, on
-2026-12-22 (`signoff sim signoff/kerbp.toml BENCH`, all corners of the
-bench unless `--corner` is given). The full set is printed by `signoff run
-signoff/kerbp.toml` in CI.
+Each value is the worst over the corners, temperatures and samples that its
+row names, from the CI run of commit 8922ae6 on 2026-12-22 (`bash .ci/run`
+on a clean clone, which runs `signoff run` on both configurations). A
+single bench at one corner is run with `signoff sim signoff/kerbp.toml BENCH
+--corner C`. "Extracted array" means schematic transistors with the first
+resonator's drawn capacitor array as extracted.
 
-| Row | Limit | Value | Corner | Source | Run |
-|---|---|---|---|---|---|
-| ota_gain | >= 75 dB | 79.9 dB | ff_hot, 85 C | schematic | `signoff sim ... ota_ac` |
-| ota_stability | >= 60 deg | 78.8 deg | ff_hot, 85 C | schematic | `signoff sim ... ota_ac` |
-| cmfb_stability | >= 45 deg | 77.0 deg | ss_cold, -40 C | schematic | `signoff sim ... ota_ac` |
-| booster_stability | >= 45 deg | 59.0 deg | ff_hot, -40 C | schematic | `signoff sim ... ota_ac` |
-| res1_settling | <= 18 ns | 13.55 ns | ss_cold, 85 C | schematic | `signoff sim ... res1_settle` |
-| res2_settling | <= 18 ns | 12.96 ns | ss_cold, 85 C | schematic | `signoff sim ... res2_settle` |
-| function_typical | within ±1 dB | -0.26 dB | tt | schematic | `signoff sim ... modulator --corner tt` |
-| stf_tone | within ±1 dB | -0.32 dB | ff_hot | schematic | `signoff sim ... modulator` |
-| swing | margin >= 0 mV | 281.4 mV | ff_hot | schematic | `signoff sim ... modulator` |
-| power | <= 15 mW | 4.33 mW | tt | schematic | `signoff sim ... modulator --corner tt` |
-| startup | <= 748 ns | 607.4 ns | ss_cold | schematic | `signoff sim ... startup` |
-| peak_sndr | >= 66 dB | not measured | | model (not built) | pending |
-| agreement | within ±1 dB | not measured | | model (not built) | pending |
-| image_after_trim | <= -60 dBc | not measured | | model (not built) | pending |
-| logic_bench, logic_reset, logic_route, logic_slack | 0 / 0 / 0 / >= 0 ns | not measured | | encoder benches (not built) | pending |
+| Row | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| ota_gain | >= 75 dB | 84.3 dB | ss_cold, 85 C | schematic |
+| ota_stability | >= 60 deg | 79.9 deg | ss_cold, -40 C | schematic |
+| cmfb_stability | >= 45 deg | 78.4 deg | ss_cold, -40 C | schematic |
+| booster_stability | >= 45 deg | 55.6 deg | ff_hot, -40 C | schematic |
+| res1_settling | <= 18 ns | 17.32 ns | ss_cold, 85 C | extracted array |
+| res2_settling | <= 18 ns | 13.07 ns | ss_cold, 85 C | schematic |
+| function_typical | within ±1 dB | -0.33 dB | tt | extracted array |
+| stf_tone | within ±1 dB | -0.54 dB | ff_hot | extracted array |
+| swing | margin >= 0 mV | 282.5 mV | ff_hot | extracted array |
+| power | <= 15 mW | 4.36 mW | tt | extracted array |
+| startup | <= 748 ns | 630.8 ns | ss_cold | extracted array |
+| trim_centred | within ±0.5 LSB | 0 LSB | all three | extracted array alone |
+| peak_sndr | >= 66 dB | not measured | | model (not built) |
+| agreement | within ±1 dB | not measured | | model (not built) |
+| image_after_trim | <= -60 dBc | not measured | | model (not built) |
+| logic_bench, logic_reset, logic_route, logic_slack | 0 / 0 / 0 / >= 0 ns | not measured | | encoder benches (not built) |
 
 Rows of the project's own:
 
-| Row | Limit | Value | Corner | Source | Run |
-|---|---|---|---|---|---|
-| tone_side (image of the tone about fs/4) | <= -20 dBc | -56.1 dBc | tt | schematic | `signoff sim ... modulator` |
-| phase_gap, phase_gap_return | 0.5 to 1 ns | 0.524 ns | ff_hot | schematic | `signoff sim ... phasegen` |
-| early_lead | 0.2 to 0.5 ns | 0.259 ns | ff_hot | schematic | `signoff sim ... phasegen` |
-| sampling_skew | ±2 ps | +0.81 ps | tt | schematic | `signoff sim ... phasegen` |
-| storage_phases_open | <= 0 ns | -0.496 ns | ff_hot | schematic | `signoff sim ... phasegen` |
-| summing_side_first | >= 0.05 ns | 0.091 ns | ff_hot | schematic | `signoff sim ... phasegen` |
-| comparator_decision | <= 1 ns | 0.772 ns | ss_cold | schematic | `signoff sim ... comparator` |
+| Row | Limit | Value | Corner | Source |
+|---|---|---|---|---|
+| tone_side (image of the tone about fs/4) | <= -20 dBc | -29.8 dBc | ff_hot | extracted array |
+| phase_gap, phase_gap_return | 0.5 to 1 ns | 0.643 ns | ff_hot | schematic |
+| early_lead | 0.2 to 0.5 ns | 0.293 ns | ff_hot | schematic |
+| sampling_skew (systematic) | ±2 ps | +0.26 ps | tt | schematic |
+| storage_phases_open | <= 0 ns | -0.649 ns | ff_hot | schematic |
+| summing_side_first | >= 0.05 ns | 0.264 ns | ff_hot | schematic |
+| cmclk_match | <= 5 ps | 1.1 ps | tt | schematic |
+| comparator_decision | <= 1 ns | 0.772 ns | ss_cold | schematic |
+| comparator_offset_a, comparator_offset_b | ±20 mV, 6 samples | 17.1 mV, 8.4 mV | ss_cold, ff_hot | schematic, mismatch |
+| res1_trim_reach, res1_trim_span | -8 to +7 LSB, 6 samples | 15.3 LSB, 3 sigma -38.8 LSB | ss_cold | extracted array, mismatch (unmet) |
 
-At tt the modulator record reads the 10.867 MHz tone at -6.18 dBFS for a
--6 dBFS input, -0.26 dB from the design's linear STF, where the ideal 1-bit
-loop reads -6.21 dBFS (-0.29 dB); ss_cold and ff_hot read -0.29 and -0.32 dB.
-A least-squares fit of the resonator outputs at the sampling instants of the
-records that the modulator bench wrote (an analysis made by hand on those
-records, not a bench of the project) gives y[k] = a y[k-2] + b y[k-1] + ...
-with a from -0.998 (ss_cold) to -1.009 (RES2 at ff_hot) and |b| at most
-0.0014, against -1 and 0 in the loop equations. The first records read
-the tone 0.2 to 0.8 dB high, from a resonator coefficient of -1.02; its
-cause and fix are in doc/failures.rst.
+The modulator record reads the 10.867 MHz tone at -0.33 dB (tt), -0.30 dB
+(ss_cold) and -0.54 dB (ff_hot) from the design's linear STF, where the ideal
+1-bit loop reads -0.29 dB. The tone's image about fs/4 is -51.9 dBc at tt and
+-53.4 dBc at ss_cold but -29.8 dBc at ff_hot. The row `tone_side` only
+guards the output pairing, so it holds, but an image that high at ff_hot is
+a fault of the design whose cause is not found yet; it stands in
+`signoff/pending`. The first drawing of the array showed the same image at
+tt, and shielding the paths from each other cured it there
+(doc/failures.rst).
+
+Path A against path B, from the mismatch bench `res1_paths` and its Monte
+Carlo (doc/corners.rst): the sampling skew has a standard deviation of
+5.5 ps at tt and 9.8 ps at ss_cold, four to six times its 1.5 ps budget,
+while the capacitor ratio (0.03%) and the tracking time constants (0.4 to
+2.8 ps) are inside theirs. The trim's step is about 1 ps of delay, so its
+codes reach about -8 to +7 ps, which is 1.5 sigma at tt and 0.8 sigma at
+ss_cold against the specification's 3 sigma. On the extracted array the
+paths' capacitances are equal (Cs1A and Cs1B at 1000b: 513.1 and 514.5 fF
+on the two sides at tt, `res1_caps`), because path B is path A turned half
+a turn.
 
 ## Commands
 
@@ -94,8 +114,9 @@ On a fresh machine with the tools listed below, from the project's root:
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && . .venv/bin/activate && make tone
 
-sets up the Python package, builds the encoder netlist, and runs the
-modulator's transistor tone record at tt, printing its figures
+sets up the Python package, builds the encoder netlist and the first
+resonator's capacitor array (GDS in `build/gds/`), and runs the modulator's
+transistor tone record at tt on the array's extraction, printing its figures
 (`tone_dbfs`, `stf_error_db`, `image_dbc`, `swing_margin_mv`, `power_mw`).
 
     make test
@@ -103,50 +124,47 @@ modulator's transistor tone record at tt, printing its figures
 runs the tests of the measurement code (`pytest` on `tests/`).
 
 `make tables` sweeps the sizing tables (gm/ID, TG on-resistance, gate delay)
-at tt, ss_cold and ff_hot; its results are recorded in `tables/`, and it is
-not a CI step. `bash .ci/run` is the whole CI.
+at tt, ss_cold and ff_hot; its results are recorded in `tables/`. `make
+crossings` runs each block's shortest bench at the crossings of the corners,
+and `make mismatch` runs 100 mismatch samples of path A against path B at
+each corner; their results are recorded in doc/corners.rst. None of these is
+a CI step. `bash .ci/run` is the whole CI.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff` (see `signoff help`), which
-judges what the project builds: it runs the benches of `signoff/kerbp.toml`
-at every corner that the locked limits name and holds each figure to its
-row. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
+judges what the project builds. `signoff/kerbp.toml` runs the benches at
+every corner that the locked limits name and holds each figure to its row.
+`signoff/kerbp_res1_caps.toml` holds the drawn array: Magic and KLayout DRC,
+netgen LVS, the row `trim_centred` on its extraction, and the planted layout
+fault. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which CI prints; this release ends OPEN.
+`signoff/pending`, which CI prints.
 
-Other tools: ngspice 45, Yosys (with read_slang), Icarus Verilog, GNU make,
-Python 3.11 and the SKY130 kit in `$PDK_ROOT`.
+Other tools: ngspice 45, Magic, Netgen, KLayout, Yosys (with read_slang),
+Icarus Verilog, GNU make, Python 3.11 with gdstk (from the package index)
+and the SKY130 kit in `$PDK_ROOT`.
 
 ## CPU time
 
-From the last CI run on a clean clone, 2026-12-22 on this machine (8 cores),
-commit d672085, one ngspice thread a run. The modulator's figure is the CPU
-time that its bench prints (`cpu_minutes`); the others are the wall time of
-each run with up to eight runs side by side, so they bound its CPU time from
-above.
+From the CI run of commit 8922ae6 on a clean clone, 2026-12-22 on this
+machine (8 cores), one ngspice thread a run. The whole CI took 26.5 minutes,
+of which `signoff run signoff/kerbp.toml` took 17.7 minutes for its benches
+and `signoff run signoff/kerbp_res1_caps.toml` about 4 minutes, most of it
+the planted layout fault.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| modulator (swing sweep and 288-sample record) | 28.1 min | 31.0 min | 25.9 min |
-| startup | 3.9 min | 4.1 min | 3.5 min |
-| res1_settle, one temperature | 30 to 41 s | 29 to 36 s | 34 to 43 s |
-| res2_settle, one temperature | 35 to 43 s | 34 to 40 s | 40 to 50 s |
-| ota_ac, one temperature (both OTAs) | 10 to 17 s | 9 to 13 s | 15 to 19 s |
-| phasegen | 40 s | 41 s | 36 s |
-| comparator | 1 s | 1 s | 2 s |
+| modulator (swing sweep and 288-sample record), CPU | 15.8 min | 16.2 min | 15.2 min |
+| res1_paths, one sample, CPU | | 2.2 to 2.6 min | 2.2 to 2.6 min |
 
-The modulator record misses its budget of 15 minutes a corner by 11 to 16
-minutes: its 7.2 us of whole-macro transient needs about 56,000 time steps
-at tt, most of them set by the switching edges, not by the 1 ns step bound.
-The same records took 21.7 to 24.6 CPU minutes in the CI run of commit
-f9a7183 an hour earlier, with the same circuit and settings, so the machine's
-speed varies by about a quarter between runs. The three corners run side by
-side in CI and set the length of the `signoff run` (32.5 minutes). The whole
-CI run took 32.9 minutes, 2.9 minutes over its 30-minute aim on 8 cores,
-because of the modulator record; it was 26.8 minutes in the earlier run. The
-configuration doubles every time-out (`patience = 2`), so that a loaded
-machine does not stop the record at 30 minutes.
+The modulator record uses trapezoidal integration, which halved its CPU time
+against gear with smaller errors against a tight reference (design review,
+T5). The figures above come from a fully loaded machine. With fewer runs
+beside it the tt record took 12.2 and 13.2 CPU minutes (two `signoff sim`
+runs of 2026-12-22), inside its 15-minute budget, so the budget is met only
+on a machine that is not fully loaded. The configuration still doubles every
+time-out (`patience = 2`).
 
 ## Layout of the project
 
@@ -156,11 +174,13 @@ machine does not stop the record at 30 minutes.
   benches.
 - `rtl/`: the encoder in SystemVerilog, its Yosys script, and the converter
   of the synthesised netlist to a SPICE subcircuit of kit cells.
-- `benches/`: ngspice decks and the modulator's command bench.
+- `benches/`: ngspice decks, the command benches of the modulator and of
+  path A against path B, and the crossing and Monte Carlo scripts.
 - `kerbp/`: the measurement code (spectrum, STF, image, SNDR, record
   capture, settling) and the behavioural 1-bit loop.
 - `tests/`: its tests, the inputs that the project writes in `tests/cases/`,
   and the planted faults in `tests/faults/`.
+- `layout/`: the gdstk script that draws `kerbp_res1_caps`.
 - `tables/`: the sizing sweeps and their recorded results.
-- `doc/`: the design notes (OTAs, resonators, timing), the design review and
-  the design failures.
+- `doc/`: the design notes (OTAs, resonators, timing, the drawn array,
+  corners and mismatch), the design review and the design failures.
