@@ -18,7 +18,7 @@ rrst rsts rst_n 50
 xenc clk rst_n ga gb x1 ix1 x2 ix2 run vdde 0 kerbp_encoder
 xpg clk rst_n ga gb x1 ix1 x2 ix2 run
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
-+ ca cb clkout vddd 0 kerbp_phasegen
++ ca cb clkout samp sampb vddd 0 kerbp_phasegen
 
 * Load each line as the design does: the switch gates of both resonators
 * (Resonators, Phase-line loads), the other blocks' gates and 20 fF of
@@ -46,6 +46,10 @@ cp1x1b p1x1b 0 276f
 cp1ix1b p1ix1b 0 276f
 cp2x2b p2x2b 0 276f
 cp2ix2b p2ix2b 0 276f
+* samp, sampb: the first resonator's two shared sampling gates and their
+* dummy, wire
+csamp samp 0 150f
+csampb sampb 0 175f
 * rst: 40 + 30 fF, wire
 crst rst 0 90f
 * rstb: 60 + 60 fF, wire
@@ -82,7 +86,7 @@ cclkout clkout 0 11f
 
 .control
 set num_threads=1
-save clk rst_n run p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1ix1 p2x2 p2ix2 ca cb clkout rst rstb i(vpg) i(vlog)
+save clk rst_n run samp sampb p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1ix1 p2x2 p2ix2 ca cb clkout rst rstb i(vpg) i(vlog)
 + p1x1b p1ix1b p2x2b p2ix2b p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb
 + c1 c2 xcmclk.ka xcmclk.kb xcmclk.ck xcmclk.ckb i(vcx)
 tran 50p 205n
@@ -151,13 +155,65 @@ let early_lead_max_ns = 1e9 * vecmax(leads)
 print gap_p1p2_ns gap_p2p1_ns gap_max_ns early_lead_ns early_lead_max_ns
 
 * sampling instants against the clock edges that end their slots
-meas tran da1 trig v(clk) val=$&vh fall=1 td=100n targ v(p1e) val=$&vh fall=1 td=100n
-meas tran da2 trig v(clk) val=$&vh fall=3 td=100n targ v(p1e) val=$&vh fall=2 td=100n
-meas tran db1 trig v(clk) val=$&vh fall=2 td=100n targ v(p2e) val=$&vh fall=1 td=100n
-meas tran db2 trig v(clk) val=$&vh fall=4 td=100n targ v(p2e) val=$&vh fall=2 td=100n
+* samp falls at every slot end, path B's in odd and path A's in even slots
+meas tran da1 trig v(clk) val=$&vh fall=1 td=100n targ v(samp) val=$&vh fall=1 td=100n
+meas tran da2 trig v(clk) val=$&vh fall=3 td=100n targ v(samp) val=$&vh fall=3 td=100n
+meas tran db1 trig v(clk) val=$&vh fall=2 td=100n targ v(samp) val=$&vh fall=2 td=100n
+meas tran db2 trig v(clk) val=$&vh fall=4 td=100n targ v(samp) val=$&vh fall=4 td=100n
 let sample_delay_ns = 1e9 * (da1 + da2 + db1 + db2) / 4
 let skew_ps = 1e12 * ((da1 + da2) - (db1 + db2)) / 2
-print sample_delay_ns skew_ps
+meas tran ea1 trig v(clk) val=$&vh fall=1 td=100n targ v(p1e) val=$&vh fall=1 td=100n
+meas tran ea2 trig v(clk) val=$&vh fall=3 td=100n targ v(p1e) val=$&vh fall=2 td=100n
+meas tran eb1 trig v(clk) val=$&vh fall=2 td=100n targ v(p2e) val=$&vh fall=1 td=100n
+meas tran eb2 trig v(clk) val=$&vh fall=4 td=100n targ v(p2e) val=$&vh fall=2 td=100n
+let early_skew_ps = 1e12 * ((ea1 + ea2) - (eb1 + eb2)) / 2
+print sample_delay_ns skew_ps early_skew_ps
+
+* the shared sampling gate is off before either early gate starts to open,
+* and stays off until that gate is fully open
+let sgaps = vector(16)
+let n = 0
+foreach k 1 2
+  let odd = 2 * $k - 1
+  let even = 2 * $k
+  meas tran sf1 when v(samp)=$&vlow fall=$&odd td=100n
+  meas tran sr1 when v(sampb)=$&vhigh rise=$&odd td=100n
+  meas tran sf2 when v(samp)=$&vlow fall=$&even td=100n
+  meas tran sr2 when v(sampb)=$&vhigh rise=$&even td=100n
+  meas tran sh1 when v(samp)=$&vlow rise=$&odd td=100n
+  meas tran sl1 when v(sampb)=$&vhigh fall=$&odd td=100n
+  meas tran sh2 when v(samp)=$&vlow rise=$&even td=100n
+  meas tran sl2 when v(sampb)=$&vhigh fall=$&even td=100n
+  meas tran pf1 when v(p1e)=$&vhigh fall=$k td=100n
+  meas tran pr1 when v(p1eb)=$&vlow rise=$k td=100n
+  meas tran pf2 when v(p2e)=$&vhigh fall=$k td=100n
+  meas tran pr2 when v(p2eb)=$&vlow rise=$k td=100n
+  meas tran qf1 when v(p1e)=$&vlow fall=$k td=100n
+  meas tran qr1 when v(p1eb)=$&vhigh rise=$k td=100n
+  meas tran qf2 when v(p2e)=$&vlow fall=$k td=100n
+  meas tran qr2 when v(p2eb)=$&vhigh rise=$k td=100n
+  let sgaps[n] = pf1 - sf1
+  let sgaps[n+1] = pr1 - sr1
+  let sgaps[n+2] = pf2 - sf2
+  let sgaps[n+3] = pr2 - sr2
+  let sgaps[n+4] = sh1 - qf1
+  let sgaps[n+5] = sl1 - qr1
+  let sgaps[n+6] = sh2 - qf2
+  let sgaps[n+7] = sl2 - qr2
+  let n = n + 8
+end
+let sample_lead_ns = 1e9 * vecmin(sgaps[0,3])
+if 1e9 * vecmin(sgaps[8,11]) < sample_lead_ns
+  let sample_lead_ns = 1e9 * vecmin(sgaps[8,11])
+end
+let sample_hold_ns = 1e9 * vecmin(sgaps[4,7])
+if 1e9 * vecmin(sgaps[12,15]) < sample_hold_ns
+  let sample_hold_ns = 1e9 * vecmin(sgaps[12,15])
+end
+meas tran pair_f when v(samp)=$&vh fall=1 td=100n
+meas tran pair_r when v(sampb)=$&vh rise=1 td=100n
+let sample_pair_ps = 1e12 * (pair_r - pair_f)
+print sample_lead_ns sample_hold_ns sample_pair_ps
 
 * comparator clocks, rising after their sampling edge
 meas tran ta when v(ca)=$&vh rise=1 td=125n
@@ -242,9 +298,9 @@ let summing_open_ns = 1e9 * vecmax(slags)
 print summing_open_ns
 
 * slowest 10-90% edge on the loaded phase lines
-let edges = vector(12)
+let edges = vector(16)
 let n = 0
-foreach line p1 p1b p1e p1eb p1x1 p2ix2
+foreach line p1 p1b p1e p1eb p1x1 p2ix2 samp sampb
   meas tran er trig v($line) val=$&vlow rise=1 td=100n targ v($line) val=$&vhigh rise=1 td=100n
   meas tran ef trig v($line) val=$&vhigh fall=1 td=100n targ v($line) val=$&vlow fall=1 td=100n
   let edges[n] = er

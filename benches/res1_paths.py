@@ -34,11 +34,11 @@ SEARCH_WINDOW = 2.4e-9
 SEARCH_CAP = 1e-12
 SEARCH_TAIL = 8
 
-DIVIDER = ("k{side}1", "k{side}2", "k{side}3", "m{side}")
+DIVIDER = ("k{side}1", "m{side}")
 GROUPS = ("g{side}3", "g{side}2", "g{side}1", "g{side}0")
 SIDES = ("a_p", "a_n", "b_p", "b_n")
 MID_CODE = 0b1000
-FORCED = ("p1", "p1b", "p2", "p2b", "p1e", "p1eb", "p2e", "p2eb", "rst", "rstb")
+FORCED = ("p1", "p1b", "p2", "p2b", "p1e", "p1eb", "p2e", "p2eb", "rst", "rstb", "samp", "sampb")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]$", re.I)
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", re.I)
 SHORT = 1e3
@@ -232,11 +232,24 @@ def tracking_state(path, vddd):
     return volts
 
 
+def shared_state(path, early, vddd):
+    """Forcing voltages for the sharing runs: the shared gate off, one path's
+    input gate on, and its early gate on or off."""
+    volts = dict.fromkeys(FORCED, 0.0)
+    line = {"a": "p2", "b": "p1"}[path]
+    volts[line], volts[f"{line}b"] = vddd, -vddd
+    if early:
+        volts[f"{line}e"], volts[f"{line}eb"] = vddd, -vddd
+    volts["rst"], volts["rstb"] = -vddd, vddd
+    volts["samp"], volts["sampb"] = -vddd, vddd
+    return volts
+
+
 def deck(netlist_text, network, res1_ports, vddd, stop, settings):
     ports = {cell: subcircuit(netlist_text, cell)[0]
              for cell in ("kerbp_encoder", "kerbp_phasegen", "kerbp_cmclk", "kerbp_sgate", "kerbp_bias", "kerbp_comparator")}
     ports["kerbp_res1"] = res1_ports
-    bus = ("p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb "
+    bus = ("p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb samp sampb "
            "c1 c1b c2 c2b p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb ca cb clkout").split()
     known = {*bus, *(f"r_{line}" for line in FORCED), "0", "vdda", "vddd", "clk", "rst_n", "ga", "gb", "x1",
              "ix1", "x2", "ix2", "run", "vinp", "vinn", "outp", "outn", "da", "dab", "db", "dbb", "vrefp",
@@ -252,7 +265,7 @@ def deck(netlist_text, network, res1_ports, vddd, stop, settings):
     tau = SEARCH_PERIOD / -np.log(SEARCH_DECAY)
     window_start = SEARCH_START + SEARCH_PERIOD / 2 + 0.5e-9
     current = SEARCH_STEP * SEARCH_CAP / SEARCH_WINDOW
-    saves = "v(p1) v(p1e) v(p2e) v(cka) v(qa) v(qb) v(offa) v(offb)"
+    saves = "v(p1) v(p1e) v(p2e) v(samp) v(cka) v(qa) v(qb) v(offa) v(offb)"
     probes = " ".join([f"v(xres1.{plate}{side})" for plate in "sb" for side in SIDES]
                       + ["v(vinp_s)", "v(vinn_s)"] + [f"v(r_{line})" for line in ("p1", "p2", "p1e", "p2e", "rst")])
     array_prints = "\n".join(f"print @{device}[capacitance]" for device, _, _ in network)
@@ -268,6 +281,15 @@ def deck(netlist_text, network, res1_ports, vddd, stop, settings):
                      f"let track_{path}_re = real(ratio)",
                      f"let track_{path}_im = imag(ratio)",
                      f"print track_{path}_re track_{path}_im"]
+    for path in ("a", "b"):
+        for early in (1, 0):
+            volts = shared_state(path, early, vddd)
+            tracking += [*(f"alter vf_{line} = {volts[line]:.4f}" for line in FORCED),
+                         "op",
+                         f"ac lin 1 {TONE:.6e} {TONE:.6e}",
+                         "let plate = (v(xres1.s{0}_p) - v(xres1.s{0}_n)) / (v(xres1.b{0}_p) - v(xres1.b{0}_n))".format(path),
+                         f"let follow_{path}{early} = real(plate)",
+                         f"print follow_{path}{early}"]
     lines = [
         "kerbp first resonator, path A against path B",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -406,24 +428,34 @@ def children_minutes():
 
 # Measurements
 
-def skew(data, vddd):
-    """p1e (path B's sampling edge) against p2e (path A's), each from its nominal slot end."""
+def instants(data, vddd):
+    """Each path's falls of samp and of its early phase, from their nominal
+    slot ends: path B samples at the end of p1 slots and path A at the end of
+    p2 slots. Both early phases must fall after samp."""
     t = data["time"]
     p1_rise = record.crossings(t, data["v(p1)"], vddd / 2)
     if p1_rise.size == 0 or int((p1_rise[0] - falling_edge(-1)) // SLOT) != FIRST_P1_SLOT:
         fail(f"the first p1 is not in slot {FIRST_P1_SLOT}: the reset release has moved")
-    delays = {}
-    for phase in ("p1e", "p2e"):
+    samples = record.crossings(t, data["v(samp)"], vddd / 2, rising=False)
+    samples = samples[samples > falling_edge(SKEW_FROM_SLOT - 1)]
+    sample_slots = np.round((samples - falling_edge(0)) / SLOT)
+    lags = {}
+    for path, phase in (("b", "p1e"), ("a", "p2e")):
         edges = record.crossings(t, data[f"v({phase})"], vddd / 2, rising=False)
         edges = edges[edges > falling_edge(SKEW_FROM_SLOT - 1)]
-        if edges.size < 3:
-            fail(f"only {edges.size} falling edges of {phase} after slot {SKEW_FROM_SLOT}")
         slots = np.round((edges - falling_edge(0)) / SLOT)
-        lag = edges - falling_edge(slots)
-        if np.any(np.abs(lag - np.median(lag)) > 20e-12):
-            fail(f"{phase} falls {1e12 * np.ptp(lag):.0f} ps apart from one slot to the next")
-        delays[phase] = np.mean(lag)
-    return delays["p1e"] - delays["p2e"]
+        mine = np.isin(sample_slots, slots)
+        if np.count_nonzero(mine) < 3 or np.count_nonzero(mine) != slots.size:
+            fail(f"{np.count_nonzero(mine)} falls of samp end the {slots.size} slots of {phase} after slot {SKEW_FROM_SLOT}")
+        ahead = edges - samples[mine]
+        if np.any(ahead <= 0):
+            fail(f"{phase} falls {-1e12 * np.max(-ahead):.0f} ps before samp, so it sets the sampling instant")
+        for name, times in (("samp", samples[mine]), (phase, edges)):
+            lag = times - falling_edge(sample_slots[mine])
+            if np.any(np.abs(lag - np.median(lag)) > 20e-12):
+                fail(f"{name} falls {1e12 * np.ptp(lag):.0f} ps apart from one {phase} slot to the next")
+            lags[path, "early" if name == phase else "samp"] = np.mean(lag)
+    return lags
 
 
 def offset(data, decision, level, vddd):
@@ -493,7 +525,20 @@ def main():
     track = {path: complex(values[f"track_{path}_re"], values[f"track_{path}_im"]) for path in ("a", "b")}
     tracking_diff = -np.angle(track["b"] / track["a"]) / OMEGA
     attenuation = abs(track["b"] / track["a"]) - 1
-    sampling_skew = skew(data, vddd)
+    # Sampling instants
+    # The plate and vs float together from the fall of samp until the early
+    # gate opens, and vs then leaves with its share of the charge, so each
+    # path samples at a weighted mean of the two edges. The share is the
+    # part of the floating node's capacitance that the early gate takes away.
+    for key in ("follow_a1", "follow_a0", "follow_b1", "follow_b0"):
+        if key not in values:
+            fail(f"the sharing run printed no {key}")
+    share = {path: 1 - values[f"follow_{path}1"] / values[f"follow_{path}0"] for path in ("a", "b")}
+    if not all(0 <= value < 0.5 for value in share.values()):
+        fail(f"the early gates take an implausible share of the sampled charge: {share}")
+    lags = instants(data, vddd)
+    sampled = {path: (1 - share[path]) * lags[path, "samp"] + share[path] * lags[path, "early"] for path in ("a", "b")}
+    sampling_skew = sampled["b"] - sampled["a"]
     delay_diff = tracking_diff - sampling_skew
     gain_diff = (1 + ratio) * (1 + attenuation) - 1
 
@@ -512,6 +557,10 @@ def main():
     print(f"gain_diff_pct = {100 * gain_diff:.5f}")
     print(f"delay_diff_ps = {1e12 * delay_diff:.4f}")
     print(f"skew_ps = {1e12 * sampling_skew:.4f}")
+    print(f"samp_skew_ps = {1e12 * (lags['b', 'samp'] - lags['a', 'samp']):.4f}")
+    print(f"early_skew_ps = {1e12 * (lags['b', 'early'] - lags['a', 'early']):.4f}")
+    print(f"share_a = {share['a']:.4f}")
+    print(f"share_b = {share['b']:.4f}")
     print(f"tracking_diff_ps = {1e12 * tracking_diff:.4f}")
     print(f"tracking_a_ps = {-1e12 * np.angle(track['a']) / OMEGA:.4f}")
     print(f"cs_a_ff = {1e15 * replica:.4f}")

@@ -29,7 +29,7 @@ rrst rsts rst_n 50
 xenc clk rst_n ga gb x1 ix1 x2 ix2 run vddd 0 kerbp_encoder
 xphase clk rst_n ga gb x1 ix1 x2 ix2 run
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
-+ ca cb clkout vddd 0 kerbp_phasegen
++ ca cb clkout samp sampb vddd 0 kerbp_phasegen
 xcmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddd 0 kerbp_cmclk
 xsgate p1e p2e p1x1 p1ix1 p2x2 p2ix2 p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vddd 0 kerbp_sgate
 
@@ -83,7 +83,7 @@ rstep tstep 0 1k
 
 * Resonator at mid-code
 xres1 vinp vinn outp outn da dab db dbb vddd 0 0 0 vrefp vrefn vcm vcmi ibn1
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
++ p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb samp sampb
 + c1 c1b c2 c2b p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vdda vddd 0 kerbp_res1
 
 * Load with the second resonator's sampling network

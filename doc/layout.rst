@@ -9,16 +9,54 @@ sampling capacitors Cs1A and Cs1B of both sides, the four trim dividers, CA and
 CB of both paths and a ring of dummies. Every unit is the same
 sky130_fd_pr__cap_mim_m3_1 of 4.85 um by 4.85 um on its own met3 bottom plate.
 The layout is written by ``layout/kerbp_res1_caps.py`` with gdstk, and its
-schematic is ``spice/kerbp_res1_caps.sp``. You build it with::
+schematic is ``spice/kerbp_res1_caps.sp``. You build it, and the picture
+below, with::
 
-    .venv/bin/python layout/kerbp_res1_caps.py build/gds/kerbp_res1_caps.gds
+    .venv/bin/python layout/kerbp_res1_caps.py build/gds/kerbp_res1_caps.gds --picture doc/kerbp_res1_caps.png
 
-The unit counts (sampling units, chain units, trim groups, shunt units and
-storage units) are constants at the top of the script. A resized trim needs
-new constants and the matching schematic, and the script stops with a message
-when the units do not fill whole rows or a row cannot be wired.
+``make gds`` runs the same command without ``--picture``. The placement takes
+about four minutes.
+
+Each sampling capacitor carries its own trim divider. Two units in series join
+the summing plate to the divider's middle node m through the chain node k1,
+and on m sit the four trim groups and the shunt units to vcm.
+
+.. list-table:: Units of one sampling capacitor (four of each in the array)
+   :header-rows: 1
+
+   * - Part
+     - Units
+     - Top plate
+     - Bottom plate
+   * - sampling capacitor
+     - 10
+     - summing plate s
+     - input plate b
+   * - chain unit 0
+     - 1
+     - s
+     - k1
+   * - chain unit 1
+     - 1
+     - m
+     - k1
+   * - trim groups
+     - 8, 4, 2, 1
+     - m
+     - g3, g2, g1, g0
+   * - shunts
+     - 4
+     - m
+     - vcm
+
+CA and CB of each path take 50 units each. The unit counts are constants at
+the top of the script. A resized trim needs new constants and the matching
+schematic, and the script stops with a message when the units do not fill
+whole rows or a row cannot be wired.
 
 .. image:: kerbp_res1_caps.png
+
+The picture was written by the command above on 2026-12-23.
 
 Floorplan
 ---------
@@ -53,7 +91,7 @@ weighs the centroid of each capacitor, the track counts of each row, short
 buses, and the chain units near the left edge, and it measures heights in um,
 so the wide gaps count. Single units (the chain units and the group of one)
 can have no centroid of their own, and a capacitor of two units is at best
-half a pitch off.
+half a pitch off. The seed is 20240612 and the annealer runs 400 sweeps.
 
 .. list-table:: Centroids of path A, in pitches from the centre (path B has the opposite sign)
    :header-rows: 1
@@ -68,31 +106,31 @@ half a pitch off.
      - 0.00, +0.12
    * - group of 8
      - 8
-     - +0.125, -0.46
+     - +0.375, -0.13
      - +0.25, +0.25
    * - group of 4
      - 4
-     - +0.25, -0.17
+     - +0.25, +0.34
      - +0.25, -0.59
    * - group of 2
      - 2
-     - 0.00, -2.09
+     - 0.00, +0.59
      - 0.00, -0.59
    * - shunts
-     - 2
-     - +0.50, -2.09
-     - 0.00, -0.59
+     - 4
+     - 0.00, +0.34
+     - +0.50, -0.59
    * - CA, CB of path A
      - 50 each
-     - +0.28, +0.17
-     - +0.30, +0.17
+     - +0.08, -0.14
+     - +0.06, -0.12
 
-The script prints these centroids each time it runs. The sampling capacitors
-and trim groups take rows 8, 10 and 11 and part of rows 3 and 5, and the
-storage units the rest. The chain units of the - side sit in the first five
-columns of row 5. Those of the + side sit in the first two columns of rows 10
-and 11, except the last, which is in the ninth column of row 10. The group of
-one of each side sits at the right edge.
+The script prints these centroids each time it runs. The sampling capacitors,
+chain units, trim groups and shunts take rows 8, 10 and 11 and most of row 5,
+and the storage units the rest. The four chain units sit in the first four
+columns of row 10, those of the + side in columns 1 and 4 and those of the -
+side in columns 2 and 3. The group of one of the + side is in column 14 of row
+10, and that of the - side in column 17 of row 5.
 
 Dummies
 -------
@@ -166,11 +204,8 @@ the top cell. Path A's labels are on the left side and path B's on the right.
    * - ba_p, ba_n, bb_p, bb_n
      - Cs bottom, input side
      - A left, B right
-   * - ka_p1, ka_p3, ka_n1, ka_n3, kb_p1, kb_p3, kb_n1, kb_n3
-     - chain nodes on bottom plates
-     - A left, B right
-   * - ka_p2, ka_n2, kb_p2, kb_n2
-     - chain node on top plates
+   * - ka_p1, ka_n1, kb_p1, kb_n1
+     - chain node (bottoms of both chain units)
      - A left, B right
    * - ma_p, ma_n, mb_p, mb_n
      - divider middle node (top)
@@ -194,16 +229,24 @@ the top cell. Path A's labels are on the left side and path B's on the right.
 Trim centre
 -----------
 
-The bench ``res1_caps`` runs the extracted array alone. It drives each
-summing plate in turn with every other plate held at 0 V, and takes from the
-currents of the held sources the capacitance that each bottom plate passes to
-the summing side. Path A counts its replica group of 8, and path B counts the
-groups of its code. The divider nodes float as they do between resets. You
-run it with::
+On the schematic a group of n units passes n U / 39 to the summing side: the
+chain of two units (U/2) feeds a middle node of 19 units (15 in the groups and
+4 shunts). The step is U/39, 1.28 fF at the nominal unit of 50 fF or 0.256% of
+Cs (10 U), and codes 0000b to 1111b reach -8 to +7 steps about path A's
+replica at 1000b.
+
+The bench ``res1_caps`` runs the extracted array alone, one copy for each
+path. It drives the path's two summing plates in antiphase with every other
+plate held at 0 V, and takes from the currents of the held sources the
+capacitance that each bottom plate passes to the summing pair. Path A counts
+its replica group of 8, and path B counts the groups of its code. The divider
+nodes float as they do between resets. The bench prints each side's mid-code
+error in that side's own step, the worse one as ``mid_code_error_lsb``, and
+the path's differential capacitance, step and span. You run it with::
 
     signoff sim signoff/kerbp_res1_caps.toml res1_caps --corner tt
 
-.. list-table:: res1_caps on the extracted array
+.. list-table:: res1_caps on the extracted array (signoff run signoff/kerbp_res1_caps.toml, 2026-12-23)
    :header-rows: 1
 
    * - Figure
@@ -214,43 +257,63 @@ run it with::
      - 0
      - 0
      - 0
-   * - Cs1A+ at 1000b, Cs1B+ at 1000b (fF)
-     - 513.14
-     - 592.90
-     - 440.62
-   * - Cs1A-, Cs1B- at 1000b (fF)
-     - 514.47
-     - 594.23
-     - 441.91
-   * - LSB, + and - sides (fF)
-     - 0.626, 0.778
-     - 0.731, 0.888
-     - 0.532, 0.678
-   * - span, + side, 0000b and 1111b
-     - -0.97% to +0.86%
-     - -0.98% to +0.87%
-     - -0.96% to +0.85%
-   * - span, - side, 0000b and 1111b
-     - -1.31% to +0.96%
-     - -1.29% to +0.96%
-     - -1.34% to +0.96%
+   * - Cs1A and Cs1B at 1000b, differential (fF)
+     - 511.70
+     - 592.15
+     - 438.55
+   * - the same, + and - side (fF)
+     - 510.22, 513.19
+     - 590.66, 593.63
+     - 437.07, 440.03
+   * - LSB (fF)
+     - 1.001
+     - 1.196
+     - 0.825
+   * - LSB in parts of Cs1A
+     - 0.196%
+     - 0.202%
+     - 0.188%
+   * - LSB of the + and - side groups (fF)
+     - 0.933, 1.068
+     - 1.129, 1.264
+     - 0.758, 0.892
+   * - span, 0000b and 1111b (LSB)
+     - -8.22 to +6.78
+     - -8.18 to +6.82
+     - -8.27 to +6.73
+   * - span, 0000b and 1111b
+     - -1.61% to +1.33%
+     - -1.65% to +1.38%
+     - -1.55% to +1.27%
 
 The mid-code error is exactly zero because the two paths are the same drawing
-turned, so this figure only guards the layout against a broken symmetry. The
-trim step is 0.63 fF on the + side and 0.78 fF on the - side against 0.725 fF
-on the schematic, because the wiring of the chain nodes (5 fF to 21 fF) and of
-the middle node (about 74 fF) differs between the sides. In steps the span
-runs from -8.0 to +7.0 LSB on the + side and from -8.7 to +6.3 LSB on the -
-side, against -8 to +7.
+turned, so this figure only guards the layout against a broken symmetry.
+
+The extracted step is 1.00 fF at tt against 1.28 fF on the schematic. Most of
+the difference is coupling between the two sides of a path. The + side's
+groups pass 7.4 fF in all to the - side's summing plate (4.5 fF lies between
+that plate and the + side's middle node), the - side's groups pass 2.2 fF to
+the + side's, and the antiphase drive subtracts both. For the same reason the
+bench never drives one side alone. With the other side held at 0 V, a side
+reads 1.42 fF (+) and 1.21 fF (-) a step at tt, about 30% more than the step
+that the circuit sees.
+
+The function ``sampling_capacitance`` of ``benches/res1_paths.py`` solves the
+same network with both sides in antiphase. Called alone on the same
+extraction on 2026-12-23, without a run of the bench ``res1_paths``, it gives
+0.991 fF (0.194% of Cs1A) at tt, 1.186 fF (0.200%) at ss_cold and 0.816 fF
+(0.186%) at ff_hot. It is 1% below ``res1_caps`` because it also counts the
+1 fF wire loads that ``kerbp_res1`` adds on k1 and m.
 
 Extraction
 ----------
 
 Magic extracts the array in about a second (``signoff extract
-signoff/kerbp_res1_caps.toml``) and adds 3.07 pF of wiring capacitance in all.
+signoff/kerbp_res1_caps.toml``) and adds 2.93 pF of wiring capacitance in all.
 It finds no capacitance between a path A net and a path B net, and the
 capacitances of path B are those of path A under the exchange of names. The
-table gives each plate net's total, its share to the substrate and to vss.
+table gives each plate net's total, its share to the substrate and to vss, from
+the extraction of 2026-12-23.
 
 .. list-table:: Wiring capacitance of the main nets, path A (path B is the same)
    :header-rows: 1
@@ -260,59 +323,58 @@ table gives each plate net's total, its share to the substrate and to vss.
      - To substrate (fF)
      - To vss (fF)
    * - sa_p, sa_n
-     - 39.9, 58.2
-     - 1.0, 1.0
-     - 16.1, 12.5
+     - 46.4, 46.4
+     - 1.1, 0.8
+     - 18.2, 7.2
    * - ba_p, ba_n
-     - 73.1, 80.6
-     - 8.9, 7.7
+     - 75.2, 80.1
+     - 8.4, 7.7
      - 12.1, 17.9
-   * - ka_p1, ka_p2, ka_p3
-     - 16.9, 5.3, 21.4
-     - 1.1, 0.0, 2.8
-     - 4.1, 0.7, 1.8
-   * - ka_n1, ka_n2, ka_n3
-     - 16.4, 7.7, 17.8
-     - 0.9, 0.1, 1.8
-     - 1.8, 0.6, 2.4
+   * - ka_p1, ka_n1
+     - 16.3, 15.6
+     - 1.6, 0.9
+     - 2.1, 1.5
    * - ma_p, ma_n
-     - 75.9, 72.3
-     - 2.0, 2.0
-     - 35.6, 36.2
+     - 75.9, 79.3
+     - 1.4, 2.0
+     - 22.9, 38.0
    * - ga_p3, ga_p2, ga_p1, ga_p0
-     - 110.2, 80.3, 64.1, 37.9
-     - 9.7, 3.8, 3.1, 1.9
-     - 7.0, 3.1, 1.9, 1.2
+     - 107.7, 79.1, 52.2, 32.9
+     - 8.6, 3.7, 3.9, 1.8
+     - 8.9, 3.5, 4.3, 2.2
    * - ga_n3, ga_n2, ga_n1, ga_n0
-     - 87.2, 79.0, 62.1, 35.3
-     - 7.5, 4.1, 2.8, 2.2
-     - 7.3, 3.3, 2.3, 1.5
+     - 100.2, 88.1, 63.8, 34.1
+     - 7.0, 4.0, 2.5, 2.1
+     - 6.8, 3.7, 2.2, 1.2
    * - caa_s, cba_s
-     - 212.8, 196.3
-     - 5.2, 5.2
-     - 66.7, 65.9
+     - 206.5, 189.7
+     - 5.3, 5.4
+     - 73.0, 69.8
    * - caa_o, cba_o
-     - 349.7, 309.1
-     - 48.4, 50.6
-     - 42.7, 31.1
+     - 320.4, 293.2
+     - 48.5, 55.6
+     - 43.5, 26.9
    * - vcm
-     - 348.4
-     - 53.1
-     - 23.4
+     - 313.4
+     - 40.9
+     - 24.4
 
 The totals include the coupling to other plate nets of the same path, most of
 it between neighbouring met2 lines of bottom plates and between a lane and the
-plates beside it. The bottom plates carry about 1 fF to the substrate for each
-unit, close to the 1.2 fF that the resonator note assumed. The vcm lines run
-the whole width of eight rows, so vcm carries more than the other nets.
+plates beside it. The largest couplings between the two sides of a path are
+22.1 fF between ba_p and ba_n, 9.4 fF between ba_n and ga_p0, 6.9 fF between
+sa_p and sa_n and 4.5 fF between sa_n and ma_p (see Trim centre). The bottom
+plates carry about 1 fF to the substrate for each unit, close to the 1.2 fF
+that the resonator note assumed. The vcm lines run the whole width of six
+rows, so vcm carries more than the other nets.
 
 Area
 ----
 
-The array with its buses measures 180.1 um by 144.0 um, 25,929 um2
-(``kerbp_res1_caps.area_um2`` in the sign-off run). The ring of units alone is
-133.0 um by 143.7 um, of which 8.1 um is the extra height of the wide gaps, and
-the buses take 23.5 um on either side.
+The array with its buses measures 181.7 um by 144.0 um, 26,159 um2
+(``kerbp_res1_caps.area_um2`` in the sign-off run of 2026-12-23). The ring of
+units alone is 133.0 um by 143.7 um, of which 8.1 um is the extra height of the
+wide gaps, and the buses take 24.3 um on either side.
 
 Sign-off
 --------

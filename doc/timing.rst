@@ -29,7 +29,7 @@ Times below are from the CLK falling edge that starts the slot, at tt. The figur
      - RES1 path A transfer, RES2 Cs2A input side, Cs1B input side
    * - p1e, p1eb
      - with p1
-     - 0.54 ns into the next slot (sampling instant)
+     - 0.54 ns into the next slot (RES2 path A sampling instant)
      - summing-side plates of Cs1B and Cs2A
    * - p2, p2b
      - 1.6 ns into the odd slot
@@ -37,8 +37,12 @@ Times below are from the CLK falling edge that starts the slot, at tt. The figur
      - RES1 path B transfer, RES2 Cs2B input side, Cs1A input side
    * - p2e, p2eb
      - with p2
-     - 0.54 ns into the next slot (sampling instant)
+     - 0.54 ns into the next slot (RES2 path B sampling instant)
      - summing-side plates of Cs1A and Cs2B
+   * - samp, sampb (inverse)
+     - about 0.9 ns into every slot
+     - 0.18 ns into every slot (RES1 sampling instant, both paths)
+     - the shared sampling gates of RES1
    * - p1x1, p1ix1 (and inverses)
      - with p1 when x1 (ix1) is high
      - with p1
@@ -79,6 +83,32 @@ Times below are from the CLK falling edge that starts the slot, at tt. The figur
      - when RST_N falls
      - at the start of the first even slot after RST_N rises
      - resonator clearing switches
+
+Sampling instant of the first resonator
+---------------------------------------
+
+Each path of RES1 samples when the summing-side plate of its Cs1 is cut off
+from VCMI. The early gates of both paths (p2e for path A, p1e for path B) do
+not go to VCMI themselves. They meet at one node a side, and one more wide
+gate, on ``samp`` and ``sampb``, ties that node to VCMI. ``samp`` falls at every
+falling CLK edge, so it alternately ends path B's and path A's tracking, always
+on the same devices. It comes from CLK through the input inverter, a NAND of
+the inverted clock with an RC-delayed copy of it, and a driver of two stages
+(three for ``sampb``), against eight gates of a path's own for p1e and p2e.
+``samp`` is below 10% of VDDD at least 0.08 ns before either early phase
+falls below 90%, and it stays low until 0.3 ns after the early phase is
+fully low.
+
+Because the plate and the shared node float together from the fall of
+``samp`` until the early gate opens, the early gate still takes a share of the
+sampled charge with the node's capacitance. The sampling instant of each path
+is therefore the fall of ``samp`` plus about 0.27 of the delay to its early
+gate's fall. ``res1_paths`` measures that share on every mismatch draw and
+reports the skew of the weighted instants.
+
+The second resonator keeps its early gates to VCMI. Its path mismatch reaches
+the input only through the first stage's loop gain, about 0.088 of its size
+at 10.76 MHz.
 
 Summing-side storage phases
 ---------------------------
@@ -142,6 +172,9 @@ Encoder and phase generator ports
    * - ca, cb, clkout
      - phase generator out
      - comparator clocks and the 21.4 MHz capture clock
+   * - samp, sampb
+     - phase generator out
+     - RES1's shared sampling gate, off for about 0.7 ns from every falling CLK edge
    * - vddd, vss
      - supply
      - digital supply and ground
@@ -152,7 +185,7 @@ Encoder and phase generator ports
 The subcircuit lines are::
 
    kerbp_encoder clk rst_n ga gb x1 ix1 x2 ix2 run vddd vss
-   kerbp_phasegen clk rst_n ga gb x1 ix1 x2 ix2 run <phase bus> ca cb clkout vddd vss
+   kerbp_phasegen clk rst_n ga gb x1 ix1 x2 ix2 run <phase bus> ca cb clkout samp sampb vddd vss
    kerbp_cmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddd vss
    kerbp_sgate p1e p2e p1x1 p1ix1 p2x2 p2ix2 p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vddd vss
 
@@ -197,6 +230,9 @@ The figures below are schematic transistors, with the encoder as its synthesised
    * - summing-side lines, nfet and pfet
      - 166 and 276
      - the same gates on the summing side, wire
+   * - samp, sampb
+     - 150 and 175
+     - the two shared sampling gates of RES1 and their dummies, wire
    * - rst, rstb
      - 90 and 140
      - 40 + 30 and 60 + 60 fF of reset gates, wire, with ``kerbp_cmclk`` on top

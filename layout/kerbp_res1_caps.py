@@ -11,9 +11,9 @@ import gdstk
 
 # Unit counts
 SAMPLING_UNITS = 10
-CHAIN_UNITS = 4
+CHAIN_UNITS = 2
 GROUP_UNITS = (8, 4, 2, 1)
-SHUNT_UNITS = 2
+SHUNT_UNITS = 4
 STORAGE_UNITS = 50
 
 # Active array, dummies ring it
@@ -55,7 +55,7 @@ MET2, VIA2, MET3, VIA3, MET4, CAPM_LAYER = (69, 20), (69, 44), (70, 20), (70, 44
 MET3_PIN = (70, 16)
 BOUNDARY = (235, 4)
 
-SEED = 20240611
+SEED = 20240612
 SWEEPS = 400
 
 
@@ -212,6 +212,7 @@ class Drawing:
         self.width = (COLUMNS + 2) * PITCH_X
         self.height = (rows + 2) * PITCH_Y + lift(rows - 1)
         self.pending, self.vcm_lines, self.bus_x, self.bounds = [], [], {}, None
+        self.placed = []
 
     def origin(self, column, row):
         """Lower left corner of a unit's capm, array columns and rows counted from the dummy ring."""
@@ -247,14 +248,17 @@ def top_vias(drawing, x0, y, both):
         drawing.cut(VIA3, x0 + CAPM / 2 + 0.7 * (step - 2.5), y, both)
 
 
-def draw_unit(drawing, column, row, both):
+def draw_unit(drawing, column, row, both, kind):
     x0, y0 = drawing.origin(column, row)
     drawing.rect(CAPM_LAYER, x0, y0, x0 + CAPM, y0 + CAPM, both)
     drawing.rect(MET3, x0 - STRIP, y0 - RIM, x0 + CAPM + STRIP, y0 + CAPM + RIM, both)
+    drawing.placed.append((x0, y0, kind, False))
+    if both:
+        drawing.placed.append((*drawing.turn(x0 + CAPM, y0 + CAPM), kind, True))
     return x0, y0
 
 
-def build(path):
+def build(path, picture_path=None):
     units = path_a_units()
     rows = ROWS
     if 2 * len(units) != rows * COLUMNS:
@@ -280,6 +284,8 @@ def build(path):
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
     print(f"wrote {path}: {drawing.bounds[2] - drawing.bounds[0]:.2f} um by {drawing.bounds[3] - drawing.bounds[1]:.2f} um")
+    if picture_path:
+        picture(drawing, picture_path)
 
 
 def placement_start(placement):
@@ -342,7 +348,7 @@ def draw_path_a(drawing, placement):
         for index in members:
             column = placement.sites[placement.spot[index]][0]
             unit = units[index]
-            x0, y0 = draw_unit(drawing, column, row, True)
+            x0, y0 = draw_unit(drawing, column, row, True, unit.kind)
 
             # Top plate, to the lane below the row or to a slot track
             if unit.top == lane:
@@ -392,7 +398,7 @@ def draw_dummies(drawing, rows):
     ring = [(column, row) for row in range(rows + 2) for column in range(COLUMNS + 2)
             if row in (0, rows + 1) or column in (0, COLUMNS + 1)]
     for column, row in ring:
-        x0, y0 = draw_unit(drawing, column, row, False)
+        x0, y0 = draw_unit(drawing, column, row, False, "dummy")
         upward = row == 0 or (column == 0 and row != rows + 1)
         # The tie reaches the vss lane of the gap above or below, past a lane position that no path takes here
         if upward:
@@ -498,10 +504,68 @@ def boundary_shields(drawing, rows):
             drawing.cut(VIA3, column * PITCH_X, y)
 
 
+def picture(drawing, path):
+    """Units coloured by capacitor, with the met4 wiring, met3 buses and vss shields."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from matplotlib.patches import Patch, Rectangle
+
+    groups = {"cs": ("Cs1A, Cs1B", "tab:red"), "k": ("divider chain", "tab:purple"), "g": ("trim groups", "tab:green"),
+              "h": ("shunts", "tab:brown"), "caa": ("CA", "tab:blue"), "cba": ("CB", "tab:cyan"),
+              "dummy": ("dummy", "tab:gray")}
+
+    def group(kind):
+        for key in ("caa", "cba", "cs", "dummy"):
+            if kind.startswith(key):
+                return key
+        return kind[0]
+
+    figure, axes = pyplot.subplots(figsize=(10, 8))
+
+    # Draw the plates and capm, path B hatched
+    for x0, y0, kind, turned in drawing.placed:
+        axes.add_patch(Rectangle((x0 - STRIP, y0 - RIM), CAPM + 2 * STRIP, CAPM + 2 * RIM, facecolor="0.85", linewidth=0))
+        axes.add_patch(Rectangle((x0, y0), CAPM, CAPM, facecolor=groups[group(kind)][1], edgecolor="0.3",
+                                 linewidth=0, hatch="////" if turned else None))
+
+    # Draw the met4 wiring, met3 buses and met2 vss shields
+    for polygon in drawing.cell.polygons:
+        (left, bottom), (right, top) = polygon.bounding_box()
+        layer = (polygon.layer, polygon.datatype)
+        if layer == MET4:
+            colour = "tab:orange"
+        elif layer == MET3 and right - left <= BUS + 1e-6 and top - bottom > PITCH_Y:
+            colour = "black"
+        elif layer == MET2 and abs(top - bottom - SHIELD_MET2) < 1e-6:
+            colour = "black"
+        else:
+            continue
+        axes.add_patch(Rectangle((left, bottom), right - left, top - bottom, facecolor=colour, linewidth=0, alpha=0.9))
+
+    # Frame the array and add the legend
+    left, bottom, right, top = drawing.bounds
+    axes.set_xlim(left, right)
+    axes.set_ylim(bottom, top)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_ylabel("um")
+    axes.set_title("kerbp_res1_caps (path A plain, path B hatched)", fontsize=10)
+    handles = [Patch(facecolor=colour, label=label) for label, colour in groups.values()]
+    handles += [Patch(facecolor="white", edgecolor="0.3", hatch="////", label="path B"),
+                Patch(facecolor="tab:orange", label="met4"), Patch(facecolor="black", label="vss shield")]
+    axes.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.08), ncol=5, fontsize=8, frameon=False)
+    figure.savefig(path, dpi=100, bbox_inches="tight")
+    pyplot.close(figure)
+    print(f"wrote {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", help="GDS file to write")
-    build(parser.parse_args().gds)
+    parser.add_argument("--picture", help="PNG of the placement to write as well")
+    arguments = parser.parse_args()
+    build(arguments.gds, arguments.picture)
 
 
 if __name__ == "__main__":

@@ -10,13 +10,13 @@ xbias ibias ibn1 ibn2 vcmi vdda vss kerbp_bias
 xenc clk rst_n ga gb x1 ix1 x2 ix2 run vddd vss kerbp_encoder
 xphase clk rst_n ga gb x1 ix1 x2 ix2 run
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
-+ ca cb clko vddd vss kerbp_phasegen
++ ca cb clko samp sampb vddd vss kerbp_phasegen
 xcmclk clk rst rstb p1 p2 c1 c1b c2 c2b vddd vss kerbp_cmclk
 xsgate p1e p2e p1x1 p1ix1 p2x2 p2ix2 p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vddd vss kerbp_sgate
 
 * Resonators
 xres1 vinp vinn r1p r1n qa qab qb qbb trim3 trim2 trim1 trim0 vrefp vrefn vcm vcmi ibn1
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
++ p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb samp sampb
 + c1 c1b c2 c2b p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vdda vddd vss kerbp_res1
 xres2 r1p r1n r2p r2n da2 da2b db2 db2b vrefp vrefn vcm vcmi ibn2
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
@@ -58,6 +58,9 @@ cwp2x2s p2x2s vss 20f
 cwp2x2sb p2x2sb vss 20f
 cwp2ix2s p2ix2s vss 20f
 cwp2ix2sb p2ix2sb vss 20f
+* Sampling pulse to the first resonator, about 100 um
+cwsamp samp vss 13f
+cwsampb sampb vss 13f
 * CMFB clocks to both OTAs, about 100 um each
 cwc1 c1 vss 13f
 cwc1b c1b vss 13f

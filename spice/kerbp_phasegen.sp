@@ -1,7 +1,7 @@
 * kerbp phase generator
 .subckt kerbp_phasegen clk rst_n ga gb x1 ix1 x2 ix2 run
 + p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
-+ ca cb clkout vddd vss
++ ca cb clkout samp sampb vddd vss
 
 * buffer the clock
 * unit inverter, then 2/4 um for the four slot-end inputs, about 25 fF
@@ -273,6 +273,41 @@ xrs3n rstb rs2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 
 xrs3p rstb rs2 vddd vddd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
 xrs4n rst rs1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
 xrs4p rst rs1 vddd vddd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
+
+* sampling pulse, low for a while after every falling clock edge
+* Both paths sample when samp falls, on these devices alone, so the A to B
+* skew does not depend on the p1e and p2e drivers. samp must be fully low
+* before p1e or p2e starts to fall, which takes four stages here against
+* eight there, and must stay low until they are fully low.
+* 2/1 um inverter, whose on-resistance is small beside the resistor
+xsd0n sd0 ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd0p sd0 ckb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.69/42 um high_po, about 20 kOhm, into a 3/1.3 um gate, about 30 fF
+xsdr sd0 sd1 vss sky130_fd_pr__res_high_po w=0.69 l=42
+xsdc1 vss sd1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=1.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* lvt detector as delay a, then a unit inverter
+xsd2n sd2 sd1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xsd2p sd2 sd1 vddd vddd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsd3n sd3 sd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd3p sd3 sd2 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4/4 um NAND2, low from the clock edge until sd3 falls
+xsqna sq_m ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsqnb sq sd3 sq_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsqpa sq ckb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsqpb sq sd3 vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* samp in two stages, sampb in three, for 150 and 175 fF
+* sampb's first stages are twice the p1eb taper's, so that it rises with the
+* fall of samp and the dummies in RES1 cancel the shared gates' charge at once
+xsa1n sa1 sq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsa1p sa1 sq vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xsa2n samp sa1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
+xsa2p samp sa1 vddd vddd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
+xsb1n sb1 sq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb1p sb1 sq vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+xsb2n sb2 sb1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+xsb2p sb2 sb1 vddd vddd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.7
+xsb3n sampb sb2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.2
+xsb3p sampb sb2 vddd vddd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
 
 * drive clkout, rising in the middle of p2
 * 1/3 then 4/12 um, fast into the buf_2 input and wire

@@ -2,7 +2,7 @@
 
 .subckt kerbp_res1 vinp vinn outp outn da dab db dbb trim3 trim2 trim1 trim0
 + vrefp vrefn vcm vcmi ibn
-+ p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb
++ p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1x1b p1ix1 p1ix1b p2x2 p2x2b p2ix2 p2ix2b rst rstb samp sampb
 + c1 c1b c2 c2b p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb vdda vddd vss
 
 * Amplifier
@@ -18,14 +18,27 @@ xsiap vinp ba_p p2 p2b vdda vss kerbp_tg_wide
 xsian vinn ba_n p2 p2b vdda vss kerbp_tg_wide
 xsiap2 vinp ba_p p2 p2b vdda vss kerbp_tg_wide
 xsian2 vinn ba_n p2 p2b vdda vss kerbp_tg_wide
-xstap sa_p vcmi p2e p2eb vdda vss kerbp_tg_wide
-xstan sa_n vcmi p2e p2eb vdda vss kerbp_tg_wide
+xstap sa_p vs_p p2e p2eb vdda vss kerbp_tg_wide
+xstan sa_n vs_n p2e p2eb vdda vss kerbp_tg_wide
 xsibp vinp bb_p p1 p1b vdda vss kerbp_tg_wide
 xsibn vinn bb_n p1 p1b vdda vss kerbp_tg_wide
 xsibp2 vinp bb_p p1 p1b vdda vss kerbp_tg_wide
 xsibn2 vinn bb_n p1 p1b vdda vss kerbp_tg_wide
-xstbp sb_p vcmi p1e p1eb vdda vss kerbp_tg_wide
-xstbn sb_n vcmi p1e p1eb vdda vss kerbp_tg_wide
+xstbp sb_p vs_p p1e p1eb vdda vss kerbp_tg_wide
+xstbn sb_n vs_n p1e p1eb vdda vss kerbp_tg_wide
+
+* Sample both paths on one gate a side
+* The early switches of both paths meet at vs_p and vs_n, which one gate a
+* side ties to vcmi. It opens at every slot end, before p1e or p2e falls,
+* so both paths sample on the same devices and the skew between the p1e and
+* p2e drivers drops out.
+xssp vs_p vcmi samp sampb vdda vss kerbp_tg_wide
+xssn vs_n vcmi samp sampb vdda vss kerbp_tg_wide
+* Their channel charge would kick vcmi by about 18 mV at ss_cold just before
+* RES2 samples, so dummies switched the other way take back half of it.
+* one side's channel, half of the two gates
+xdsp vcmi samp vcmi vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
+xdsn vcmi sampb vcmi vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
 
 * Transfer into the summing nodes
 xtrap sa_p sp p1 p1b vdda vss kerbp_tg
@@ -126,28 +139,20 @@ xtan0off ga_n0 vcm vddd vss vdda vss kerbp_tg
 
 * Clear the floating divider nodes
 xrkap1 ka_p1 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrkap2 ka_p2 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrkap3 ka_p3 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrmap ma_p rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrkan1 ka_n1 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrkan2 ka_n2 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrkan3 ka_n3 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrman ma_n rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrkbp1 kb_p1 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrkbp2 kb_p2 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrkbp3 kb_p3 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrmbp mb_p rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrkbn1 kb_n1 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrkbn2 kb_n2 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrkbn3 kb_n3 rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrmbn mb_n rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Capacitor array
 xcaps sa_p ba_p sa_n ba_n sb_p bb_p sb_n bb_n
-+ ka_p1 ka_p2 ka_p3 ma_p ga_p3 ga_p2 ga_p1 ga_p0
-+ ka_n1 ka_n2 ka_n3 ma_n ga_n3 ga_n2 ga_n1 ga_n0
-+ kb_p1 kb_p2 kb_p3 mb_p gb_p3 gb_p2 gb_p1 gb_p0
-+ kb_n1 kb_n2 kb_n3 mb_n gb_n3 gb_n2 gb_n1 gb_n0
++ ka_p1 ma_p ga_p3 ga_p2 ga_p1 ga_p0
++ ka_n1 ma_n ga_n3 ga_n2 ga_n1 ga_n0
++ kb_p1 mb_p gb_p3 gb_p2 gb_p1 gb_p0
++ kb_n1 mb_n gb_n3 gb_n2 gb_n1 gb_n0
 + caa_s caa_o cba_s cba_o cab_s cab_o cbb_s cbb_o
 + vcm vss kerbp_res1_caps
 
@@ -156,6 +161,8 @@ xcaps sa_p ba_p sa_n ba_n sb_p bb_p sb_n bb_n
 * the summing and output nodes and each plate net's run from the array's edge
 * to its switches, at 0.1 fF/um over the lengths of a first floorplan.
 cwsp sp vss 15f
+cwvsp vs_p vss 10f
+cwvsn vs_n vss 10f
 cwsn sn vss 15f
 cwop outp vss 30f
 cwon outn vss 30f
@@ -194,20 +201,12 @@ cwgbn2 gb_n2 vss 2f
 cwgbn1 gb_n1 vss 2f
 cwgbn0 gb_n0 vss 2f
 cwkap1 ka_p1 vss 1f
-cwkap2 ka_p2 vss 1f
-cwkap3 ka_p3 vss 1f
 cwmap ma_p vss 1f
 cwkan1 ka_n1 vss 1f
-cwkan2 ka_n2 vss 1f
-cwkan3 ka_n3 vss 1f
 cwman ma_n vss 1f
 cwkbp1 kb_p1 vss 1f
-cwkbp2 kb_p2 vss 1f
-cwkbp3 kb_p3 vss 1f
 cwmbp mb_p vss 1f
 cwkbn1 kb_n1 vss 1f
-cwkbn2 kb_n2 vss 1f
-cwkbn3 kb_n3 vss 1f
 cwmbn mb_n vss 1f
 
 .ends kerbp_res1

@@ -1,10 +1,10 @@
 * kerbp first resonator capacitor array
 
 .subckt kerbp_res1_caps sa_p ba_p sa_n ba_n sb_p bb_p sb_n bb_n
-+ ka_p1 ka_p2 ka_p3 ma_p ga_p3 ga_p2 ga_p1 ga_p0
-+ ka_n1 ka_n2 ka_n3 ma_n ga_n3 ga_n2 ga_n1 ga_n0
-+ kb_p1 kb_p2 kb_p3 mb_p gb_p3 gb_p2 gb_p1 gb_p0
-+ kb_n1 kb_n2 kb_n3 mb_n gb_n3 gb_n2 gb_n1 gb_n0
++ ka_p1 ma_p ga_p3 ga_p2 ga_p1 ga_p0
++ ka_n1 ma_n ga_n3 ga_n2 ga_n1 ga_n0
++ kb_p1 mb_p gb_p3 gb_p2 gb_p1 gb_p0
++ kb_n1 mb_n gb_n3 gb_n2 gb_n1 gb_n0
 + caa_s caa_o cba_s cba_o cab_s cab_o cbb_s cbb_o vcm vss
 
 * Sampling capacitors, ten units each
@@ -51,9 +51,7 @@ xcsbn_9 sb_n bb_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Trim divider on Cs1A+
 xkap_0 sa_p ka_p1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkap_1 ka_p2 ka_p1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkap_2 ka_p2 ka_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkap_3 ma_p ka_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xkap_1 ma_p ka_p1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgap3_0 ma_p ga_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgap3_1 ma_p ga_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgap3_2 ma_p ga_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -71,12 +69,12 @@ xgap1_1 ma_p ga_p1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgap0_0 ma_p ga_p0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xhap_0 ma_p vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xhap_1 ma_p vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xhap_2 ma_p vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xhap_3 ma_p vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Trim divider on Cs1A-
 xkan_0 sa_n ka_n1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkan_1 ka_n2 ka_n1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkan_2 ka_n2 ka_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkan_3 ma_n ka_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xkan_1 ma_n ka_n1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgan3_0 ma_n ga_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgan3_1 ma_n ga_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgan3_2 ma_n ga_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -94,12 +92,12 @@ xgan1_1 ma_n ga_n1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgan0_0 ma_n ga_n0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xhan_0 ma_n vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xhan_1 ma_n vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xhan_2 ma_n vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xhan_3 ma_n vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Trim divider on Cs1B+
 xkbp_0 sb_p kb_p1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkbp_1 kb_p2 kb_p1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkbp_2 kb_p2 kb_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkbp_3 mb_p kb_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xkbp_1 mb_p kb_p1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgbp3_0 mb_p gb_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgbp3_1 mb_p gb_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgbp3_2 mb_p gb_p3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -117,12 +115,12 @@ xgbp1_1 mb_p gb_p1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgbp0_0 mb_p gb_p0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xhbp_0 mb_p vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xhbp_1 mb_p vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xhbp_2 mb_p vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xhbp_3 mb_p vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Trim divider on Cs1B-
 xkbn_0 sb_n kb_n1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkbn_1 kb_n2 kb_n1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkbn_2 kb_n2 kb_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xkbn_3 mb_n kb_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xkbn_1 mb_n kb_n1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgbn3_0 mb_n gb_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgbn3_1 mb_n gb_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgbn3_2 mb_n gb_n3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -140,6 +138,8 @@ xgbn1_1 mb_n gb_n1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xgbn0_0 mb_n gb_n0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xhbn_0 mb_n vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xhbn_1 mb_n vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xhbn_2 mb_n vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xhbn_3 mb_n vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Storage capacitors, fifty units each
 xcaa_0 caa_s caa_o sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
