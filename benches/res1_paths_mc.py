@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/kerbp.toml"
 BENCH = "res1_paths"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-SPREAD = ("delay_diff_ps", "skew_ps", "tracking_diff_ps", "gain_diff_pct", "cs_ratio_pct",
-          "mismatch_trim_ps", "offset_a_mv", "offset_b_mv")
+SPREAD = ("delay_diff_ps", "skew_ps", "samp_skew_ps", "early_skew_ps", "share_a", "share_b",
+          "tracking_diff_ps", "gain_diff_pct", "cs_ratio_pct", "mismatch_trim_ps", "offset_a_mv", "offset_b_mv")
 ARRAY = ("trim_lsb_pct", "trim_lsb_ps", "span_low_ps", "span_high_ps")
 
 
@@ -82,6 +82,13 @@ def main():
     args = parser.parse_args()
     out = args.out if args.out.is_absolute() else ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
+
+    # Record the circuit that was simulated
+    if not args.collect:
+        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout
+        (out / "circuit.txt").write_text(f"commit {commit or 'unknown'}\nuncommitted changes:\n{changed or 'none'}\n")
+        say(f"circuit: commit {commit or 'unknown'}, {len(changed.splitlines())} files changed")
 
     # Simulate each corner in turn
     if not args.collect:
