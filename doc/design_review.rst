@@ -152,3 +152,51 @@ on schematic transistors, with the drawn array's extraction where it says so.
      - The modulator record took 18.8 to 22.6 CPU minutes a corner on an idle machine against 15 minutes.
      - Three settings were tried against a reference run (reltol 1e-4, 0.2 ns step bound) over the first 36 sampling instants at tt, and the full record was checked for each one kept. A trtol of 20 cut the CPU time by 42% with errors up to 0.8 mV (RES1) and 2.9 mV (RES2), twice the gear run's. Looser abstol, vntol and chgtol changed decisions within the first samples. Trapezoidal integration cut the CPU time by 45% with errors of 0.13 mV and 0.56 mV, a quarter to a half of gear's, and is kept.
      - The tt record with trapezoidal integration: 12.2 CPU minutes against 24.2 for gear on the same loaded machine, stf_error_db -0.277 against -0.263, peaks 219 and 129 mV against 219 and 134 mV, power 4.339 against 4.334 mW. CI's figures are in the README.
+
+Sampling on a shared gate
+-------------------------
+
+The Monte Carlo of the first resonator showed a sampling skew four to six
+times the plan's budget (doc/failures.rst). The plan was changed so that both
+paths of RES1 sample on one shared gate a side, driven by ``samp`` from the
+phase generator, and the trim divider was cut from four series units to two.
+The change was reviewed from the requirements, the plan and a description of
+the change, by arithmetic and by ngspice runs of one half of the sampling
+network on the kit's models at tt, ss at 1.62 V (-40 and 85 C) and ff at
+1.98 V (-40 and 85 C). The phase generator, the OTA, reset and the trim model
+were not simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - medium
+     - The plate and the shared node float together between the fall of ``samp`` and the opening of the early gate, which then takes the node's share of the charge. The effective instant moves by 0.20 to 0.26 of the early edge's own move, so the early edges' 10 ps sigma at ss, 1.62 V, -40 C still gives about 2.5 ps of skew, not the 0.8 ps of ``samp`` alone.
+     - Measured in the circuit and carried into the figures. ``res1_paths`` finds the share on every draw from two ac runs (plate against bottom plate with the early gate on and off, the shared gate off) and weights the two edges with it. The share is 0.26 at ss_cold and 0.24 at ff_hot. The residual skew sigma stays above the plan's 1.5 ps at ss_cold, and the trim span is sized on it. Smaller early gates would cut the share but raise the tracking mismatch, which they set.
+     - ``res1_paths`` (``skew_ps``, ``samp_skew_ps``, ``early_skew_ps``, ``share_a``, ``share_b``), six samples at ss_cold and ff_hot in CI and 100 at each corner by ``make mismatch`` (doc/corners.rst).
+   * - U2
+     - medium
+     - With VCMI at 0.6 V, at ss, 1.62 V and -40 C, the plate charge depends on the input level and on the early edge (a gain change of 2.5e-3 per 100 ps, a cubic term 100 times the old one).
+     - VCMI is 0.95 to 1.02 V in this design, where the same review found the effect 6 to 40 times smaller and the cubic term no worse than with the early gates to VCMI.
+     - ``modulator`` at ss_cold (``stf_tone``, ``swing``). The model's per-path gain terms come with the model in stage three.
+   * - U3
+     - low
+     - More common-mode charge lands on the Cs plates and moves OTA1's input common mode (31 to 45 mV more at VCMI 0.6 V, 3 to 23 mV at 1.0 V).
+     - At VCMI near 1.0 V the shift is within the OTA's input headroom.
+     - ``swing`` and ``res1_settling`` at every corner, which run the real sampling network.
+   * - U4
+     - medium
+     - A step of 3.3 to 3.8 ps makes an injected mismatch of 2.5 sigma only 1.6 to 2.3 LSB, so a search stuck at mid-code passes "within 1 LSB of the best".
+     - The trim known-answer tests inject mismatch in steps (about 2.5, 5.5 and both end codes), require the best code, and a planted search that holds mid-code must fail them.
+     - Stage three: the trim procedure and its tests (``signoff/pending``).
+   * - U5
+     - low
+     - The reason given for the larger step did not follow from the plan's own conversion, by which the four-unit divider already spanned -15 to +13 ps.
+     - The plan's conversion took the schematic step. On the drawn array the four-unit divider gave 0.078% of Cs, about 1.0 ps at ss_cold, because the chain's inner nodes carry parasitics and the other side couples into the summing plates. The two-unit divider gives 0.20% (2.6 ps at ss_cold) on the extracted array.
+     - ``res1_caps`` and ``res1_paths`` (``trim_lsb_pct``, ``trim_lsb_ps``, ``span_low_ps``, ``span_high_ps``) at every corner.

@@ -91,6 +91,41 @@ Output common mode off VCM
   swing margin, and the start-up bench requires each output common mode to
   end within 50 mV of VCM.
 
+Sampling skew from the phase generator
+  Seen: in 100 mismatch samples at tt (``make mismatch``, 2026-12-22) the
+  falls of p1e and p2e, which were the sampling instants of RES1's two
+  paths, differed with a sigma of 5.5 ps, and 9.8 ps at ss_cold (27
+  samples), against the 1.5 ps that the trim was sized for. Cause: each edge
+  passes about eight gates of its own path, and a run with a 10 mV threshold
+  shift on each device in turn showed about equal shares from every stage,
+  so upsizing would have needed 20 to 40 times the area. Fix: both paths of
+  RES1 now sample on one shared gate a side, on ``samp`` from the phase
+  generator, which falls ahead of either early phase on the same devices at
+  every slot end (doc/timing.rst). The fall of ``samp`` itself now differs
+  between the paths by 0.8 ps sigma at ss_cold (20 samples, ``phasegen``).
+  The early gates still take about a quarter of the sampled charge, so the
+  skew that ``res1_paths`` reports is a quarter of the early edges' spread
+  (doc/corners.rst).
+
+Shared sampling gate kicking VCMI
+  Seen: ``res1_settle`` at ss_cold and 85 C read 21.7 ns with the first shared
+  gate, against 13.1 ns for the same circuit with the early gates to VCMI
+  (both on the schematic array).
+  Cause: when ``samp`` falls, the two shared gates release their channel
+  charge into VCMI and kick it by 18 mV, 0.45 ns before RES2 samples on p2e,
+  and the output moved by 0.8 mV with it. Fix: a dummy pair on VCMI, switched
+  the other way, takes back the charge, and VCMI now moves by 3 mV. The
+  same run reads 12.6 ns.
+
+Sampling pulse and its inverse apart
+  Seen: ``res1_settle`` at ff_hot and -40 C read 22.3 ns with the dummies in
+  place. Cause: ``sampb`` rose 35 ps after ``samp`` fell, so the shared gates
+  and their dummies switched at different times and left a glitch of about
+  1 mV on the output 0.15 ns before RES2 samples. Fix: ``sampb``'s first two
+  stages doubled and ``samp``'s first stage shrunk, so the two edges cross
+  within 0.3 to 7.3 ps at the three corners (``sample_pair_ps``). The same
+  run reads 10.6 ns on the schematic array.
+
 Benches
 -------
 
@@ -198,8 +233,29 @@ Capacitor array: tone image of -29 dBc after extraction
   350 fF, nothing couples A to B, and the image reads -51.9 dBc (stf_error_db
   -0.33 dB) at tt.
 
+Capacitor array: two figures for the trim step
+  Seen: the ``res1_caps`` bench gave a step of 0.12% and 0.15% of Cs on the
+  two sides of the first drawn array, while ``res1_paths`` gave 0.078%.
+  Cause: ``res1_caps`` drove one side of a path at a time with the other side
+  at 0 V. In the resonator the two sides move in antiphase, and each side's
+  trim groups couple a few fF into the other side's summing plate, which
+  the single-sided drive counted as step. Fix: the bench now drives both
+  sides of a path in antiphase, and it agrees with ``res1_paths`` within 1%
+  on the two-unit divider (doc/layout.rst).
+
 Tone image at ff_hot on the shielded array
-  Seen: the CI run of 2026-12-22 reads the 10.867 MHz tone's image at
+  Seen: the CI run of 2026-12-22 read the 10.867 MHz tone's image at
   -29.8 dBc and stf_error_db at -0.54 dB at ff_hot, against -51.9 and
-  -53.4 dBc at tt and ss_cold. Cause: not found yet. It is listed in
-  signoff/pending.
+  -53.4 dBc at tt and ss_cold. The ff_hot record of 2026-12-23 on the
+  schematic array and the shared sampling gate reads -29.4 dBc and -0.53 dB.
+  Cause: none in the circuit. The ideal 1-bit loop (``benches/loop_image.py``)
+  gives an image bin of -29.0 dBc at its worst and -56.9 dBc at the median
+  over 360 starting phases of the same tone and record, and above -40 dBc for
+  13% of them, with stf_error_db from -0.59 to -0.03 dB. A fit of each path's
+  resonator coefficients on the ff_hot record (``benches/path_fit.py``) finds
+  the two paths equal, and the captured bits equal the decisions. The image
+  of a 256-sample record therefore says nothing about path mismatch, which
+  ``res1_paths`` measures. Note that the same applies to the -29 dBc of the
+  first drawn array above, so the runs with parts of its extraction removed
+  may have moved the tone's effective phase rather than an asymmetry. The row
+  ``tone_side`` (at most -20 dBc) keeps 9 dB over the ideal loop's worst.

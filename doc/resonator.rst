@@ -21,7 +21,10 @@ capacitors never load the OTA between uses.
 
 Both resonators use bottom-plate sampling. The input side of Cs tracks through a
 transmission gate on p1 or p2, and the summing side is held at VCMI by a gate on
-p1e or p2e, whose falling edge is the sampling instant. In the transfer slot the
+p1e or p2e, which opens before the input side. In RES2 the fall of p1e or p2e
+is the sampling instant. In RES1 the early gates of both paths reach VCMI
+through one shared gate a side on ``samp``, which opens first at every slot end,
+so both paths sample on the same devices (doc/timing.rst). In the transfer slot the
 summing side goes to the summing node and the kerbp_dac switches drive the input
 side to VREFP or VREFN, so the DAC feeds back through the same Cs with unit
 weight.
@@ -132,12 +135,16 @@ plates of CA of path A, and ``sp``/``sn`` the OTA's + and - inputs.
      - two kerbp_tg_wide in parallel
    * - sampling top, path A
      - p2e
-     - sa_p-vcmi, sa_n-vcmi
+     - sa_p-vs_p, sa_n-vs_n
      - kerbp_tg_wide
    * - sampling top, path B
      - p1e
-     - sb_p-vcmi, sb_n-vcmi
+     - sb_p-vs_p, sb_n-vs_n
      - kerbp_tg_wide
+   * - shared sampling gate, both paths
+     - samp
+     - vs_p-vcmi, vs_n-vcmi
+     - kerbp_tg_wide, with a dummy pair on vcmi switched by sampb and samp
    * - transfer, path A
      - p1
      - sa_p-sp, sa_n-sn
@@ -242,45 +249,44 @@ g1, g2 and the trim step in parts of Cs do not move with the cap corner.
 Trim
 ----
 
-Each of the four RES1 sampling capacitors carries one divider. Four units in
-series (U/4) join the summing-side plate to a middle node m. On m sit 15 trim
-units in binary groups of 8, 4, 2 and 1, and two shunt units to vcm. A group's
-bottom plates go to the Cs bottom plate when its bit is 1 and to vcm when it is
-0. The charge that a group passes to the summing side is then n U /
-(1 + 4 (15 + 2)) = n U / 69 for n units. Cs1B carries the code on trim3 to
-trim0. Cs1A carries the same divider with its switches tied to 1000b, so at
-mid-code the two paths are the same circuit, parasitics and switch delays
-included.
+Each of the four RES1 sampling capacitors carries one divider. Two units in
+series (U/2) join the summing-side plate to a middle node m. On m sit 15 trim
+units in binary groups of 8, 4, 2 and 1, and four shunt units to vcm. A
+group's bottom plates go to the Cs bottom plate when its bit is 1 and to vcm
+when it is 0. The charge that a group passes to the summing side is then
+n U / (1 + 2 (15 + 4)) = n U / 39 for n units, 0.256% of Cs a step. Cs1B
+carries the code on trim3 to trim0. Cs1A carries the same divider with its
+switches tied to 1000b, so at mid-code the two paths are the same circuit,
+parasitics and switch delays included.
 
-.. list-table:: Trim of Cs1B, array and divider only (trimcheck run, ngspice, schematic)
+On the drawn array the step is smaller, because the chain's inner node and m
+carry plate and wire parasitics and each side's groups couple into the other
+side's summing plate. The figures below come from the ``res1_caps`` bench on
+the extracted array, which drives both sides of a path in antiphase
+(``signoff run signoff/kerbp_res1_caps.toml``, 2026-12-23).
+
+.. list-table:: Trim of Cs1B on the extracted array
    :header-rows: 1
 
-   * - Cap corner
-     - Cs1A (fF)
-     - LSB (fF)
-     - LSB in parts of Cs
+   * - Corner
+     - Step (fF)
+     - Step in parts of Cs
      - Span, code 0000b to 1111b
-   * - nominal
-     - 505.8
-     - 0.725
-     - 0.143%
-     - -1.146% to +1.003%
-   * - high
-     - 585.6
-     - 0.839
-     - 0.143%
-     - -1.146% to +1.003%
-   * - low
-     - 433.2
-     - 0.621
-     - 0.143%
-     - -1.146% to +1.003%
+   * - tt
+     - 1.001
+     - 0.196%
+     - -8.22 to +6.78 steps
+   * - ss_cold (cap high)
+     - 1.196
+     - 0.202%
+     - -8.18 to +6.82 steps
+   * - ff_hot (cap low)
+     - 0.825
+     - 0.188%
+     - -8.27 to +6.73 steps
 
-With the estimated bottom-plate and wire loads of the divider nodes (3.4 fF on
-the two chain nodes that carry bottom plates, 2.5 fF on m), the LSB drops to
-0.653 fF at nominal, the span becomes -1.03% to +0.90%, and it moves by less
-than 2% of itself across the cap corners. Code 1000b stays exactly centred,
-because Cs1A carries the same loads.
+Code 1000b stays exactly centred, because Cs1A carries the same divider and
+the same wiring.
 
 Path mismatch along the trim's direction
 -----------------------------------------
@@ -289,43 +295,18 @@ The image that the trim must cancel comes from the A to B sampling skew and from
 the mismatch of the tracking time constants, which act like a delay. A relative
 change d of Cs1B changes path B's gain by d (1 - STF), which is 0.088 d at 88
 degrees for a 10.76 MHz tone, and so acts like a delay of 0.088 d / (2 pi 10.76
-MHz). One LSB (0.129% of Cs) is worth about 1.7 ps, and the span from -8 to +7
-LSB is worth about -13.3 to +11.7 ps.
+MHz). One step of 0.20% of Cs is worth about 2.6 ps, and the span from -8 to
++7 steps about -21 to +18 ps.
 
-The tracking time constant of a path is (R_input + R_top) Cs. The sigma of the
-A to B difference was estimated from the on-resistance of the gates and its
-change for a 1 sigma threshold shift of each device (kit mismatch, 5.46 mV um
-for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt), taken from operating
-points at each corner (sens run, ngspice, schematic).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - R_input at 0.8 V (ohm)
-     - R_top at VCMI (ohm)
-     - sigma of tracking difference (ps)
-     - with skew sigma 1.5 ps (ps)
-   * - tt
-     - 21 (two wide gates)
-     - 76
-     - 0.6
-     - 1.6
-   * - ss_cold
-     - 106 (two wide gates)
-     - 174
-     - 2.2
-     - 2.7
-   * - ff_hot
-     - 15 (two wide gates)
-     - 37
-     - 0.2
-     - 1.5
-
-Three sigma is then at most 8.1 ps, which the span covers at both ends. The
-capacitor mismatch of the sampling pair (0.03% per capacitor) adds less than
-0.1 ps of equivalent delay. These are estimates; the trim bench's Monte Carlo
-replaces them.
+Both paths sample on the shared gate (doc/timing.rst), so the skew is the
+spread of one gate's fall between alternate slots plus about a quarter of the
+early edges' spread, which the early gates still carry through their share
+of the floating node. The tracking time constant of a path is (R_input +
+R_early + R_shared) Cs, and only R_input and R_early differ between the
+paths. ``res1_paths`` measures all of these on each mismatch draw, and
+doc/corners.rst gives their spread and the trim span in sigma at every
+corner. The capacitor mismatch of the sampling pair (0.03% per capacitor)
+adds less than 0.1 ps of equivalent delay.
 
 Parasitic estimates
 -------------------
@@ -368,7 +349,7 @@ floorplan.
    * - storage output plates
      - 65 fF (RES1), 53 fF (RES2)
      - 50 or 40 bottom plates and 50 um of wire
-   * - trim chain nodes k1, k3
+   * - trim chain nodes of the first, four-unit divider
      - 3.4 fF
      - two bottom plates and 10 um of wire
    * - trim middle node m
