@@ -39,7 +39,7 @@ def uses_vdd(bench):
 
 
 def signoff_sim(bench, corner, moves, out):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
     for name, value in moves.items():
         if name == "vdd" and not uses_vdd(bench):
             continue

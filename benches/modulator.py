@@ -72,7 +72,7 @@ def swing_limits():
 def tone_deck(stop):
     levels = [f".include {ROOT}/spice/{name}.sp" for name in ("kerbp_res1", "kerbp_res2", "kerbp")]
     saves = ("v(douta) v(doutb) v(clkout) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n) "
-             "v(xdut.p1e) v(xdut.p2e) v(xdut.samp) v(vinp) v(vinn) v(vdda) v(vddd) v(vrefp) v(vrefn) v(vcm) v(ibias) "
+             "v(xdut.p1e) v(xdut.p2e) v(xdut.samp) v(vinp_s) v(vinn_s) v(vdda) v(vddd) v(vrefp) v(vrefn) v(vcm) v(ibias) "
              "i(vsupa) i(vsupd) i(vsrefp) i(vsrefn) i(vscm)")
     return f"""kerbp whole modulator, coherent tone at 10.867 MHz
 {header()}{chr(10).join(levels)}

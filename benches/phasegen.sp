@@ -89,7 +89,9 @@ set num_threads=1
 save clk rst_n run samp sampb p1 p1b p2 p2b p1e p1eb p2e p2eb p1x1 p1ix1 p2x2 p2ix2 ca cb clkout rst rstb i(vpg) i(vlog)
 + p1x1b p1ix1b p2x2b p2ix2b p1x1s p1x1sb p1ix1s p1ix1sb p2x2s p2x2sb p2ix2s p2ix2sb
 + c1 c2 xcmclk.ka xcmclk.kb xcmclk.ck xcmclk.ckb i(vcx)
-tran 50p 205n
+* A 50 ps step bound moved single edge crossings by up to 3 ps (ss, passives
+* low), which the skew rows cannot tell from skew, so the bound is 20 ps.
+tran 20p 205n 0 20p
 
 * reset holds every phase low
 meas tran reset_phase_max_v max v(p1) from=20n to=40n

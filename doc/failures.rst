@@ -253,9 +253,26 @@ Tone image at ff_hot on the shielded array
   over 360 starting phases of the same tone and record, and above -40 dBc for
   13% of them, with stf_error_db from -0.59 to -0.03 dB. A fit of each path's
   resonator coefficients on the ff_hot record (``benches/path_fit.py``) finds
-  the two paths equal, and the captured bits equal the decisions. The image
+  the two paths alike within the storage orientation (next entry), and the
+  captured bits equal the decisions. The image
   of a 256-sample record therefore says nothing about path mismatch, which
   ``res1_paths`` measures. Note that the same applies to the -29 dBc of the
   first drawn array above, so the runs with parts of its extraction removed
   may have moved the tone's effective phase rather than an asymmetry. The row
   ``tone_side`` (at most -20 dBc) keeps 9 dB over the ideal loop's worst.
+
+Capacitor array: storage plates coupled to the trim and sampling nets
+  Seen: ``benches/path_fit.py`` on the ff_hot modulator record of 2026-12-23
+  (extracted array) found RES1's coefficients changing with the orientation
+  of the storage pair, not with the path: pole -1.014 and -0.988, input gain
+  -0.188 and -0.216, DAC 0.1227 and 0.1201 V in the two orientations. RES2
+  and the schematic array showed no such change. The behavioural loop with a
+  DAC coefficient that alternates by 0.9% in that pattern loses about 20 dB
+  of in-band SNDR, because the swap at every path cycle folds the shaped
+  noise near DC and fs/2 into the band. Cause: each storage plate of RES1
+  coupled to nets that move while it holds, up to 13.4 fF from the summing
+  plate of CA to the trim node m of the same side, 15.7 and 19.4 fF from the
+  output plates to trim groups, and 14.8 against 20.8 fF between each
+  summing plate and the other capacitor's output plate. With those couplings
+  turned into capacitance to vss in the same record, the four slot classes
+  agree within 0.1%.

@@ -95,8 +95,8 @@ falling CLK edge, so it alternately ends path B's and path A's tracking, always
 on the same devices. It comes from CLK through the input inverter, a NAND of
 the inverted clock with an RC-delayed copy of it, and a driver of two stages
 (three for ``sampb``), against eight gates of a path's own for p1e and p2e.
-``samp`` is below 10% of VDDD at least 0.08 ns before either early phase
-falls below 90%, and it stays low until 0.3 ns after the early phase is
+``samp`` is below 10% of VDDD at least 0.13 ns before either early phase
+falls below 90%, and it stays low until 0.25 ns or more after the early phase is
 fully low.
 
 Because the plate and the shared node float together from the fall of
@@ -201,7 +201,7 @@ The encoder is synthesised with Yosys and converted to a SPICE subcircuit of kit
 Results
 -------
 
-The figures below are schematic transistors, with the encoder as its synthesised netlist of kit cells. The phase generator figures come from ``signoff sim signoff/kerbp.toml phasegen --corner C``. The crossings keep the corner's models and passives and move the supply or the temperature with ``--at`` (for example ``--corner ss_cold --at vddd=1.98 --at temp=85``), as the column heads show. The bench drives ``kerbp_cmclk`` and ``kerbp_sgate`` from the phase lines, each on a supply of its own, and loads every line as the design does. Gaps and leads are taken at half the supply, and the gap figures take the worst of the true, inverse and early lines.
+The figures below are schematic transistors, with the encoder as its synthesised netlist of kit cells. The phase generator figures come from ``signoff sim signoff/kerbp.toml phasegen --corner C --samples 0`` on 2026-12-23, and the crossings from ``make crossings`` the same day. The crossings keep the corner's models and passives and move the supply or the temperature with ``--at`` (for example ``--corner ss_cold --at vddd=1.98 --at temp=85``), as the column heads show. The bench drives ``kerbp_cmclk`` and ``kerbp_sgate`` from the phase lines, each on a supply of its own, and loads every line as the design does. Gaps and leads are taken at half the supply, and the gap figures take the worst of the true, inverse and early lines.
 
 .. list-table:: Phase-line loads in the phasegen bench
    :header-rows: 1
@@ -262,132 +262,177 @@ The switch-gate figures are those of Resonators, Phase-line loads. Each storage 
      - ss_cold, 85 C
    * - gap_p1p2_ns (worst)
      - 0.5 to 1
-     - 0.719
-     - 0.844
-     - 0.643
+     - 0.715
+     - 0.841
+     - 0.638
      - 0.594
-     - 0.653
-     - 0.811
-     - 0.832
+     - 0.652
+     - 0.809
+     - 0.828
    * - gap_p2p1_ns (worst)
      - 0.5 to 1
-     - 0.719
-     - 0.845
-     - 0.643
-     - 0.598
-     - 0.653
-     - 0.810
-     - 0.832
+     - 0.715
+     - 0.841
+     - 0.638
+     - 0.594
+     - 0.652
+     - 0.809
+     - 0.828
    * - gap_max_ns
      - 0.5 to 1
-     - 0.782
-     - 0.920
-     - 0.697
-     - 0.650
+     - 0.776
+     - 0.912
+     - 0.693
+     - 0.637
      - 0.719
-     - 0.876
-     - 0.914
+     - 0.874
+     - 0.908
    * - early_lead_ns
      - 0.2 to 0.5
-     - 0.316
-     - 0.374
-     - 0.293
-     - 0.266
-     - 0.296
-     - 0.369
-     - 0.379
-   * - skew_ps (p1e against p2e)
+     - 0.323
+     - 0.373
+     - 0.298
+     - 0.268
+     - 0.302
+     - 0.371
+     - 0.384
+   * - sample_delay_ns (CLK to the fall of samp)
+     -
+     - 0.285
+     - 0.402
+     - 0.231
+     - 0.214
+     - 0.298
+     - 0.283
+     - 0.381
+   * - skew_ps (samp, path B against path A slots)
      - -2 to 2
-     - 0.26
-     - 0.02
-     - 0.02
      - 0.00
-     - -0.01
-     - 0.18
-     - 0.02
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - early_skew_ps (p1e against p2e)
+     -
+     - 0.01
+     - 0.03
+     - 0.00
+     - 0.01
+     - 0.01
+     - 0.01
+     - 0.03
+   * - sample_lead_ns (samp off before the early gate opens)
+     - at least 0.05
+     - 0.184
+     - 0.277
+     - 0.131
+     - 0.129
+     - 0.181
+     - 0.191
+     - 0.270
+   * - sample_hold_ns (samp off until the early gate is open)
+     - at least 0.1
+     - 0.343
+     - 0.321
+     - 0.330
+     - 0.339
+     - 0.247
+     - 0.424
+     - 0.304
+   * - sample_pair_ps (sampb against samp)
+     -
+     - 2.1
+     - 1.7
+     - 1.0
+     - 6.0
+     - 2.0
+     - 1.4
+     - 2.5
    * - storage_overlap_ns
      - at most 0
-     - -0.74
+     - -0.73
      - -0.87
-     - -0.65
+     - -0.64
      - -0.62
-     - -0.67
+     - -0.66
      - -0.82
-     - -0.85
+     - -0.84
    * - summing_lead_ns (summing side opens first)
      - at least 0.05
-     - 0.286
-     - 0.307
+     - 0.285
+     - 0.305
+     - 0.268
+     - 0.246
      - 0.264
-     - 0.245
-     - 0.259
      - 0.338
-     - 0.340
+     - 0.342
    * - summing_open_ns (after the early phase)
      -
-     - 0.169
-     - 0.263
+     - 0.170
+     - 0.264
      - 0.133
      - 0.129
-     - 0.169
+     - 0.170
      - 0.166
-     - 0.224
+     - 0.225
    * - edge_max_ps (10 to 90%)
      - about 150
-     - 174
-     - 222
      - 173
-     - 131
-     - 205
+     - 220
+     - 171
+     - 130
+     - 200
      - 188
-     - 233
+     - 230
    * - c1_rise_ps, c2_rise_ps (after p1, p2)
      -
-     - 169, 170
-     - 246, 247
+     - 170, 170
+     - 246, 246
      - 132, 132
-     - 119, 119
-     - 180, 180
-     - 176, 177
+     - 119, 120
+     - 178, 178
+     - 176, 176
      - 249, 249
    * - c1_fall_ps, c2_fall_ps
      -
-     - 197, 197
-     - 305, 305
-     - 149, 149
-     - 140, 140
-     - 200, 200
      - 196, 196
-     - 279, 279
+     - 305, 305
+     - 148, 148
+     - 140, 140
+     - 200, 199
+     - 196, 196
+     - 277, 277
    * - cmclk_idle_v (clock gates and NOR pair while running)
      -
-     - 0.074
-     - 0.079
      - 0.076
-     - 0.072
+     - 0.081
+     - 0.075
+     - 0.071
      - 0.072
      - 0.086
-     - 0.080
+     - 0.081
    * - supply_uw (phases and encoder)
-     - 1500 at tt
-     - 448
-     - 347
-     - 633
-     - 549
-     - 392
-     - 556
-     - 360
+     -
+     - 552
+     - 426
+     - 777
+     - 676
+     - 481
+     - 686
+     - 443
    * - cmclk_uw
      -
      - 10.5
      - 8.4
-     - 14.1
+     - 14.0
      - 12.6
      - 9.0
-     - 13.1
+     - 13.0
      - 8.6
 
-The gap holds 0.59 to 0.85 ns over every corner and crossing, and the longest gap on any line (gap_max_ns) is at most 0.92 ns. It is shortest at ff, 1.98 V and -40 C and longest at ss_cold, where the resistor is at its high corner and the gates are slowest. The early lead holds 0.27 to 0.38 ns. The rows of the specification are judged at the three corners only. The slowest edges (the 0.51 pF inverse lines) are above the 150 ps aim, and the settling benches, which drive the real switches, meet their rows with them. cmclk_idle_v is the largest swing of the clock gates and the NOR pair after the release, and the 70 to 90 mV left is coupling from c1 and c2. No mismatch run has been made yet, so the skew figure is systematic only.
+The gap holds 0.59 to 0.84 ns over every corner and crossing, and the longest gap on any line (gap_max_ns) is at most 0.92 ns. It is shortest at ff, 1.98 V and -40 C and longest at ss_cold, where the resistor is at its high corner and the gates are slowest. The early lead holds 0.27 to 0.38 ns. The shared sampling gate is off at least 0.13 ns before either early gate starts to open, and stays off for 0.25 ns or more after that gate is fully open. Its two edges cross within 6 ps of each other. The rows of the specification are judged at the three corners only. The slowest edges (the 0.51 pF inverse lines) are above the 150 ps aim, and the settling benches, which drive the real switches, meet their rows with them. cmclk_idle_v is the largest swing of the clock gates and the NOR pair after the release, and what is left is coupling from c1 and c2. The skew figures are systematic. Their spread over mismatch is in doc/corners.rst.
 
 
 .. list-table:: Comparator, from ``signoff sim signoff/kerbp.toml comparator --corner C``
