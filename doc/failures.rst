@@ -275,4 +275,14 @@ Capacitor array: storage plates coupled to the trim and sampling nets
   output plates to trim groups, and 14.8 against 20.8 fF between each
   summing plate and the other capacitor's output plate. With those couplings
   turned into capacitance to vss in the same record, the four slot classes
-  agree within 0.1%.
+  agree within 0.1%. Fix: the storage capacitors of each path take six rows
+  of their own, CA and CB in a checkerboard, with vss shields in every wide
+  gap, their buses outside the vcm bus beyond a vss bus, and substrate taps
+  that tie the substrate to vss (doc/layout.rst). Each storage plate now
+  couples only to its own capacitor, its partner's plate of the same kind
+  and vss, with 0.14 fF or less to anything else, and the two cross
+  couplings are equal (23.55 and 23.54 fF). The ff_hot record on the new
+  extraction gives poles of -1.0003 to -1.0020, input gains of -0.1993 to
+  -0.2011 and DAC coefficients of 0.1208 to 0.1210 V over the four slot
+  classes (``signoff sim signoff/kerbp.toml modulator --corner ff_hot``, then
+  ``benches/path_fit.py``, 2026-12-23).

@@ -273,17 +273,17 @@ the extracted array, which drives both sides of a path in antiphase
      - Step in parts of Cs
      - Span, code 0000b to 1111b
    * - tt
-     - 1.001
-     - 0.196%
-     - -8.22 to +6.78 steps
+     - 0.971
+     - 0.190%
+     - -8.32 to +6.68 steps
    * - ss_cold (cap high)
-     - 1.196
-     - 0.202%
-     - -8.18 to +6.82 steps
+     - 1.166
+     - 0.197%
+     - -8.26 to +6.74 steps
    * - ff_hot (cap low)
-     - 0.825
-     - 0.188%
-     - -8.27 to +6.73 steps
+     - 0.795
+     - 0.181%
+     - -8.39 to +6.61 steps
 
 Code 1000b stays exactly centred, because Cs1A carries the same divider and
 the same wiring.

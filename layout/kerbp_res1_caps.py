@@ -18,10 +18,19 @@ STORAGE_UNITS = 50
 
 # Active array, dummies ring it
 COLUMNS = 18
-ROWS = 18
+ROWS = 20
 
-# Path A takes whole rows in blocks, path B the rows that the half turn gives
-PATH_A_ROWS = (2, 3, 4, 5, 8, 10, 11, 16, 17)
+# Path A takes whole rows, path B the rows that the half turn gives
+PATH_A_ROWS = (2, 3, 4, 6, 9, 11, 12, 14, 18, 19)
+TRIM_ROWS = (6, 9, 11, 12)
+STORAGE_ROWS = (2, 3, 4, 14, 18, 19)
+SHORT_ROWS = (14, 18)
+SHORT_DUMMIES = 2
+
+# Grid of the annealer, on which the sampling and trim units were placed and measured. The drawing has a row more
+# at either end, so each annealed trim row is drawn one row higher.
+PLACEMENT_ROWS = 18
+PLACEMENT_PATH_A_ROWS = (2, 3, 4, 5, 8, 10, 11, 16, 17)
 
 # Unit: capm square, met3 plate with a via strip on either side
 CAPM = 4.85
@@ -31,8 +40,8 @@ PITCH_X = 6.65
 GAP_Y = 1.65
 PITCH_Y = CAPM + 2 * RIM + GAP_Y
 
-# Where a path A row meets a path B row the gap is wider, to hold a met3 vss strip 1.2 um from both plates
-# (capm.2b) and 1.34 um from both capm (Magic's capm.11)
+# Where a path A row meets a path B row, or storage meets trim, the gap is wider, to hold a met3 vss strip 1.2 um
+# from both plates (capm.2b) and 1.34 um from both capm (Magic's capm.11)
 WIDE_GAP = 2.8
 SHIELD_MET3 = 0.4
 SHIELD_MET2 = 1.6
@@ -52,6 +61,7 @@ BUS_CLEARANCE = 1.0
 
 # Layers
 MET2, VIA2, MET3, VIA3, MET4, CAPM_LAYER = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+TAP, PSDM, LICON, LI, MCON, MET1, VIA1 = (65, 44), (94, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44)
 MET3_PIN = (70, 16)
 BOUNDARY = (235, 4)
 
@@ -66,11 +76,29 @@ class Unit:
     bottom: str
 
 
-def lift(row):
-    """Extra height below an active row, in um, from the wide gaps under it."""
-    row = min(row, ROWS - 1)
-    meets = sum(1 for below in range(row) if (below in PATH_A_ROWS) != (below + 1 in PATH_A_ROWS))
+DUMMY = Unit("dummy", "vss", "vss")
+
+
+def placement_lift(row):
+    """Extra height below a row of the annealer's grid, in um, from the wide gaps under it."""
+    row = min(row, PLACEMENT_ROWS - 1)
+    meets = sum(1 for below in range(row) if (below in PLACEMENT_PATH_A_ROWS) != (below + 1 in PLACEMENT_PATH_A_ROWS))
     return (WIDE_GAP - GAP_Y) * meets
+
+
+def row_group(row):
+    return row in PATH_A_ROWS, row in TRIM_ROWS or ROWS - 1 - row in TRIM_ROWS
+
+
+def wide(row):
+    """Whether the gap below an active row parts two paths, or storage from trim."""
+    return row_group(row - 1) != row_group(row)
+
+
+def lift(row):
+    """Extra height below an active row of the drawing, in um, from the wide gaps under it."""
+    row = min(row, ROWS - 1)
+    return (WIDE_GAP - GAP_Y) * sum(1 for above in range(1, row + 1) if wide(above))
 
 
 def path_a_units():
@@ -101,17 +129,21 @@ def path_b_name(net):
     return net[0] + "b" + net[2:]
 
 
+def storage(net):
+    return net.startswith(("caa", "cba"))
+
+
 def sensitive(net):
     """Nets on the summing side or inside a divider, which no other wire may run beside."""
     return net.startswith(("sa_", "ma_", "ka_"))
 
 
 class Placement:
-    """Path A units on the active grid. Path B takes the positions turned by half a turn."""
+    """Path A units on the annealer's grid. Path B takes the positions turned by half a turn."""
 
     def __init__(self, units, rows):
         self.units, self.rows = units, rows
-        self.sites = [(column, row) for row in PATH_A_ROWS for column in range(1, COLUMNS + 1)]
+        self.sites = [(column, row) for row in PLACEMENT_PATH_A_ROWS for column in range(1, COLUMNS + 1)]
         self.spot = list(range(len(units)))
 
     def x(self, site):
@@ -119,10 +151,10 @@ class Placement:
 
     def y(self, site):
         row = self.sites[site][1]
-        return row - (self.rows - 1) / 2 + (lift(row) - lift(self.rows - 1) / 2) / PITCH_Y
+        return row - (self.rows - 1) / 2 + (placement_lift(row) - placement_lift(self.rows - 1) / 2) / PITCH_Y
 
     def rows_of(self):
-        rows = {row: [] for row in PATH_A_ROWS}
+        rows = {row: [] for row in PLACEMENT_PATH_A_ROWS}
         for index, site in enumerate(self.spot):
             rows[self.sites[site][1]].append(index)
         return rows
@@ -213,6 +245,7 @@ class Drawing:
         self.height = (rows + 2) * PITCH_Y + lift(rows - 1)
         self.pending, self.vcm_lines, self.bus_x, self.bounds = [], [], {}, None
         self.placed = []
+        self.inner_shield = self.origin(0, 0)[0] - STRIP - BUS_CLEARANCE - BUS / 2
 
     def origin(self, column, row):
         """Lower left corner of a unit's capm, array columns and rows counted from the dummy ring."""
@@ -260,23 +293,27 @@ def draw_unit(drawing, column, row, both, kind):
 
 def build(path, picture_path=None):
     units = path_a_units()
-    rows = ROWS
-    if 2 * len(units) != rows * COLUMNS:
-        sys.exit(f"{2 * len(units)} units do not fill {rows} rows of {COLUMNS}")
-    if sorted(PATH_A_ROWS + tuple(rows - 1 - row for row in PATH_A_ROWS)) != list(range(rows)):
-        sys.exit("path A rows and their turned rows do not fill the array once")
-    print(f"placing {len(units)} path A units on {rows} rows of {COLUMNS}")
-    placement = Placement(units, rows)
+    if 2 * len(units) != PLACEMENT_ROWS * COLUMNS:
+        sys.exit(f"{2 * len(units)} units do not fill {PLACEMENT_ROWS} rows of {COLUMNS}")
+    for chosen, count in ((PLACEMENT_PATH_A_ROWS, PLACEMENT_ROWS), (PATH_A_ROWS, ROWS)):
+        if sorted(chosen + tuple(count - 1 - row for row in chosen)) != list(range(count)):
+            sys.exit("path A rows and their turned rows do not fill the array once")
+    if sorted(TRIM_ROWS + STORAGE_ROWS) != sorted(PATH_A_ROWS):
+        sys.exit("path A rows are not trim rows and storage rows")
+    print(f"placing {len(units)} path A units on {PLACEMENT_ROWS} rows of {COLUMNS}")
+    placement = Placement(units, PLACEMENT_ROWS)
     placement.spot = placement_start(placement)
     cost = placement.anneal()
     print(f"placement cost {cost:.1f}")
-    report_centroids(placement)
+    rows = drawn_rows(placement)
+    print(f"drawing {ROWS} rows of {COLUMNS}, storage in rows {', '.join(map(str, STORAGE_ROWS))} of path A")
+    report_centroids(rows)
 
-    drawing = Drawing(rows)
-    nets = draw_path_a(drawing, placement)
-    draw_dummies(drawing, rows)
-    buses(drawing, nets, rows)
-    boundary_shields(drawing, rows)
+    drawing = Drawing(ROWS)
+    nets = draw_path_a(drawing, rows)
+    draw_dummies(drawing, ROWS)
+    buses(drawing, nets, ROWS)
+    boundary_shields(drawing, ROWS)
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     drawing.rect(BOUNDARY, *drawing.bounds)
@@ -311,32 +348,98 @@ def placement_start(placement):
     return spot
 
 
-def report_centroids(placement):
-    sums = {}
+def drawn_rows(placement):
+    """Path A's units by drawn row and column. The trim rows keep the annealed placement, with dummies where
+    storage units were, and the storage units fill rows of their own."""
+    shift = (ROWS - PLACEMENT_ROWS) // 2
+    rows = {row: {} for row in PATH_A_ROWS}
+    kept = {"caa": [], "cba": []}
     for index, site in enumerate(placement.spot):
-        entry = sums.setdefault(placement.units[index].kind, [0.0, 0.0, 0])
-        entry[0] += placement.x(site)
-        entry[1] += placement.y(site)
-        entry[2] += 1
+        column, row = placement.sites[site]
+        unit = placement.units[index]
+        if storage(unit.kind):
+            kept[unit.kind].append(unit)
+        elif row + shift in TRIM_ROWS:
+            rows[row + shift][column] = unit
+        else:
+            sys.exit(f"the annealer put {unit.kind} in row {row}, outside the trim rows")
+    for row in TRIM_ROWS:
+        for column in range(1, COLUMNS + 1):
+            rows[row].setdefault(column, DUMMY)
+
+    # Alternate CA and CB along each storage row and from one storage row to the next
+    for order, row in enumerate(STORAGE_ROWS):
+        ends = SHORT_DUMMIES if row in SHORT_ROWS else 0
+        for column in range(1, COLUMNS + 1):
+            if column <= ends or column > COLUMNS - ends:
+                rows[row][column] = DUMMY
+            else:
+                kind = "caa" if (column + order) % 2 else "cba"
+                if not kept[kind]:
+                    sys.exit(f"the storage rows hold more than {STORAGE_UNITS} units of {kind}")
+                rows[row][column] = kept[kind].pop()
+    if kept["caa"] or kept["cba"]:
+        sys.exit("the storage rows hold too few units")
+    return {row: sorted(cells.items()) for row, cells in rows.items()}
+
+
+def report_centroids(rows):
+    sums = {}
+    for row, cells in rows.items():
+        y = row - (ROWS - 1) / 2 + (lift(row) - lift(ROWS - 1) / 2) / PITCH_Y
+        for column, unit in cells:
+            if unit.kind == "dummy":
+                continue
+            entry = sums.setdefault(unit.kind, [0.0, 0.0, 0])
+            entry[0] += column - (COLUMNS + 1) / 2
+            entry[1] += y
+            entry[2] += 1
     for kind, (sx, sy, count) in sorted(sums.items()):
         print(f"  {kind:6s} {count:3d} units, centroid ({sx / count:+.3f}, {sy / count:+.3f}) pitches")
 
 
-def draw_path_a(drawing, placement):
+def tie_up(drawing, x0, y0, row):
+    """A dummy in an active row, both plates to the vss lane of the gap above, past the tracks."""
+    y = y0 + TOP_SLOTS[6]
+    strip = x0 - RIM - VIA / 2
+    lane = drawing.gap_middle(row + 1)
+    drawing.rect(MET4, strip - VIA / 2 - 0.065, y - TRACK / 2, x0 + CAPM - 0.51, y + TRACK / 2, True)
+    drawing.rect(MET4, x0 + CAPM / 2 - 0.3, y - TRACK / 2, x0 + CAPM / 2 + 0.3, lane + TRACK / 2, True)
+    top_vias(drawing, x0, y, True)
+    drawing.cut(VIA3, strip, y, True)
+
+
+def tie_left(drawing, x0, y0):
+    """A dummy at the left end of a row, both plates to the inner vss bus by a bar along the row."""
+    y = y0 + TOP_SLOTS[6]
+    strip = x0 - RIM - VIA / 2
+    drawing.rect(MET4, drawing.inner_shield - BUS / 2, y - TRACK / 2, x0 + CAPM - 0.51, y + TRACK / 2, True)
+    top_vias(drawing, x0, y, True)
+    drawing.cut(VIA3, strip, y, True)
+    drawing.cut(VIA3, drawing.inner_shield, y, True)
+
+
+def draw_path_a(drawing, rows):
     """Path A's units and wiring, each shape with its half-turn copy. Returns each net's bus connections."""
-    units, connections = placement.units, {}
+    connections = {}
 
     def connect(net, y, layer):
         connections.setdefault(net, []).append((y, layer))
 
-    for row_index, members in placement.rows_of().items():
+    for row_index, cells in rows.items():
         row = row_index + 1
+        if row_index in STORAGE_ROWS:
+            draw_storage_row(drawing, row, cells, connect)
+            continue
+
+        # Sampling, divider and shunt units, with dummies where the annealer had storage units
+        members = [(column, unit) for column, unit in cells if unit.kind != "dummy"]
         tops = {}
-        for index in members:
-            tops.setdefault(units[index].top, []).append(index)
+        for _, unit in members:
+            tops.setdefault(unit.top, []).append(unit)
         lane = max(tops, key=lambda net: (len(tops[net]), sensitive(net)))
         slot_nets = sorted((net for net in tops if net != lane), key=lambda net: not sensitive(net))
-        bottoms = sorted({units[index].bottom for index in members} - {"vcm"})
+        bottoms = sorted({unit.bottom for _, unit in members} - {"vcm"})
         if len(slot_nets) > len(TRACK_SLOTS) or len(bottoms) > len(LINE_SLOTS):
             sys.exit(f"row {row} holds {len(slot_nets)} slot nets and {len(bottoms)} bottom nets, more than its tracks")
         slot_of = dict(zip(slot_nets, TRACK_SLOTS))
@@ -345,10 +448,11 @@ def draw_path_a(drawing, placement):
         lane_y = y0 - RIM - TRACK / 2
         reach = {}
 
-        for index in members:
-            column = placement.sites[placement.spot[index]][0]
-            unit = units[index]
+        for column, unit in cells:
             x0, y0 = draw_unit(drawing, column, row, True, unit.kind)
+            if unit.kind == "dummy":
+                tie_up(drawing, x0, y0, row)
+                continue
 
             # Top plate, to the lane below the row or to a slot track
             if unit.top == lane:
@@ -386,20 +490,63 @@ def draw_path_a(drawing, placement):
             connect(net, y, layer)
 
         # The shunt units' vcm line runs the whole row, so that both sides join
-        if any(units[index].bottom == "vcm" for index in members):
+        if any(unit.bottom == "vcm" for _, unit in members):
             y = y0 + BOTTOM_SLOTS[VCM_SLOT]
             drawing.vcm_lines.append(y)
             drawing.vcm_lines.append(drawing.turn(0, y)[1])
     return connections
 
 
+def draw_storage_row(drawing, row, cells, connect):
+    """CA and CB units of one row. CA's summing plates take a lane below the row and CB's a lane above it, and
+    each output plate a met2 line under the row, so no other net runs beside them."""
+    _, y0 = drawing.origin(0, row)
+    lanes = {"caa_s": (y0 - RIM - TRACK / 2, TOP_SLOTS[0]), "cba_s": (y0 + CAPM + RIM + TRACK / 2, TOP_SLOTS[6])}
+    lines = {"caa_o": BOTTOM_SLOTS[4], "cba_o": BOTTOM_SLOTS[6]}
+    first = min(column for column, unit in cells if unit.kind != "dummy")
+    last = max(column for column, unit in cells if unit.kind != "dummy")
+
+    for column, unit in cells:
+        x0, y0 = draw_unit(drawing, column, row, True, unit.kind)
+        if unit.kind == "dummy":
+            if column < first:
+                tie_left(drawing, x0, y0)
+            else:
+                tie_up(drawing, x0, y0, row)
+            continue
+
+        # Top plate to its lane
+        lane_y, slot = lanes[unit.top]
+        y = y0 + slot
+        top_vias(drawing, x0, y, True)
+        drawing.rect(MET4, x0 + 0.51, y - TRACK / 2, x0 + CAPM - 0.51, y + TRACK / 2, True)
+        drawing.rect(MET4, x0 + CAPM / 2 - 0.3, lane_y - TRACK / 2, x0 + CAPM / 2 + 0.3, y + TRACK / 2, True)
+
+        # Bottom plate through the left strip to its line
+        drawing.cut(VIA2, x0 - RIM - VIA / 2, y0 + lines[unit.bottom], True)
+
+    # Both lanes and both lines run to the last unit, so that CA and CB see the same wiring
+    x_last, _ = drawing.origin(last, row)
+    for net, (lane_y, _) in lanes.items():
+        drawing.pending.append((MET4, net, lane_y, TRACK, x_last + CAPM / 2 + 0.3))
+        connect(net, lane_y, MET4)
+    for net, offset in lines.items():
+        drawing.pending.append((MET2, net, y0 + offset, LINE, x_last - RIM + 0.1))
+        connect(net, y0 + offset, MET2)
+
+
 def draw_dummies(drawing, rows):
-    """Dummy ring, both plates tied and joined to the vss lane above or below."""
+    """Dummy ring, both plates tied and joined to the vss lane above or below, or to the inner vss bus beside it."""
     ring = [(column, row) for row in range(rows + 2) for column in range(COLUMNS + 2)
             if row in (0, rows + 1) or column in (0, COLUMNS + 1)]
     for column, row in ring:
+        # Lanes run past both sides of the side columns, so these tie sideways, path B's by the turn
+        if 0 < row < rows + 1:
+            if column == 0:
+                tie_left(drawing, *draw_unit(drawing, column, row, True, "dummy"))
+            continue
         x0, y0 = draw_unit(drawing, column, row, False, "dummy")
-        upward = row == 0 or (column == 0 and row != rows + 1)
+        upward = row == 0
         # The tie reaches the vss lane of the gap above or below, past a lane position that no path takes here
         if upward:
             y = y0 + TOP_SLOTS[6]
@@ -418,9 +565,9 @@ def draw_dummies(drawing, rows):
 
 
 def buses(drawing, connections, rows):
-    """Met3 buses beside the array. A vss bus lies on either side of each column of sensitive buses."""
-    plate_left = drawing.origin(0, 0)[0] - STRIP
-    x = plate_left - BUS_CLEARANCE - BUS / 2
+    """Met3 buses beside the array. A vss bus lies on either side of each column of sensitive buses, and the
+    storage buses lie outside the vcm bus between vss buses of their own."""
+    x = drawing.inner_shield
     bottom_edge, top_edge = drawing.origin(0, 0)[1] - RIM, drawing.origin(0, rows + 1)[1] + CAPM + RIM
     shields = [x]
 
@@ -438,10 +585,10 @@ def buses(drawing, connections, rows):
                 columns.append([(net, span)])
         return columns
 
-    # Storage summing plates are shielded too, since their buses run along most of the array
-    shielded = [net for net in connections if sensitive(net) or net.endswith("_s")]
-    inner = pack(sorted(shielded, key=lambda net: (not sensitive(net), net)))
-    outer = pack(sorted(net for net in connections if net not in shielded))
+    trim = [net for net in connections if not storage(net)]
+    shielded = [net for net in trim if sensitive(net)]
+    inner = pack(sorted(shielded))
+    outer = pack(sorted(net for net in trim if net not in shielded))
     place = []
     for column in inner:
         x -= BUS_PITCH
@@ -451,6 +598,19 @@ def buses(drawing, connections, rows):
     for column in outer:
         x -= BUS_PITCH
         place.append((x, column))
+
+    # Place vcm between vss buses, then the storage buses with the two summing plates in the middle
+    x -= BUS_PITCH
+    shields.append(x)
+    x -= BUS_PITCH
+    vcm_x = x
+    x -= BUS_PITCH
+    shields.append(x)
+    for net in ("caa_o", "caa_s", "cba_s", "cba_o"):
+        x -= BUS_PITCH
+        place.append((x, pack([net])[0]))
+    x -= BUS_PITCH
+    shields.append(x)
 
     for bus_x, column in place:
         for net, (low, high) in column:
@@ -478,21 +638,22 @@ def buses(drawing, connections, rows):
     drawing.label("vss", shields[0], (bottom_edge + top_edge) / 2)
 
     # vcm buses on both sides, joined by the full-length lines
-    vcm_x = x - BUS_PITCH
     low, high = min(drawing.vcm_lines) - 0.3, max(drawing.vcm_lines) + 0.3
     drawing.rect(MET3, vcm_x - BUS / 2, low, vcm_x + BUS / 2, high, True)
     for y in sorted(set(drawing.vcm_lines)):
         drawing.rect(MET2, vcm_x - BUS / 2, y - LINE / 2, drawing.width - vcm_x + BUS / 2, y + LINE / 2)
         drawing.cut(VIA2, vcm_x, y, True)
     drawing.label("vcm", vcm_x, (low + high) / 2)
-    drawing.bounds = (vcm_x - BUS / 2 - 1.0, bottom_edge - 1.0, drawing.width - vcm_x + BUS / 2 + 1.0, top_edge + 1.0)
+    edge = shields[-1] - BUS / 2 - 1.0
+    drawing.bounds = (edge, bottom_edge - 1.0, drawing.width - edge, top_edge + 1.0)
 
 
 def boundary_shields(drawing, rows):
-    """Stacked met2 and met3 vss strips in each wide gap, between the plates and lines of the two paths."""
+    """Stacked met2 and met3 vss strips in each wide gap, between the plates and lines of the two paths or of
+    storage and trim, with substrate taps under them."""
     left = drawing.origin(0, 0)[0] - STRIP
     for row in range(1, rows):
-        if (row - 1 in PATH_A_ROWS) == (row in PATH_A_ROWS):
+        if not wide(row):
             continue
         y = drawing.gap_middle(row + 1)
         drawing.rect(MET2, left, y - SHIELD_MET2 / 2, drawing.width - left, y + SHIELD_MET2 / 2)
@@ -502,6 +663,22 @@ def boundary_shields(drawing, rows):
         for column in range(1, COLUMNS + 2):
             drawing.cut(VIA2, column * PITCH_X, y)
             drawing.cut(VIA3, column * PITCH_X, y)
+
+        # Tie the substrate to the met2 strip under each column, so that the plates' substrate load is on vss. The
+        # left half's taps are turned into the right half, which keeps the two paths' extractions the same.
+        for column in range(1, COLUMNS // 2 + 1):
+            substrate_tap(drawing, (column + 0.5) * PITCH_X, y)
+
+
+def substrate_tap(drawing, x, y):
+    """A p+ tap with its contact stack up to met2, the tap below y and the met1 to met2 via above it."""
+    drawing.rect(TAP, x - 0.25, y - 0.5, x + 0.25, y, True)
+    drawing.rect(PSDM, x - 0.38, y - 0.63, x + 0.38, y + 0.13, True)
+    drawing.rect(LICON, x - 0.085, y - 0.335, x + 0.085, y - 0.165, True)
+    drawing.rect(LI, x - 0.25, y - 0.5, x + 0.25, y, True)
+    drawing.rect(MCON, x - 0.085, y - 0.335, x + 0.085, y - 0.165, True)
+    drawing.rect(MET1, x - 0.25, y - 0.5, x + 0.25, y + 0.5, True)
+    drawing.rect(VIA1, x - 0.075, y + 0.175, x + 0.075, y + 0.325, True)
 
 
 def picture(drawing, path):
@@ -527,7 +704,7 @@ def picture(drawing, path):
     for x0, y0, kind, turned in drawing.placed:
         axes.add_patch(Rectangle((x0 - STRIP, y0 - RIM), CAPM + 2 * STRIP, CAPM + 2 * RIM, facecolor="0.85", linewidth=0))
         axes.add_patch(Rectangle((x0, y0), CAPM, CAPM, facecolor=groups[group(kind)][1], edgecolor="0.3",
-                                 linewidth=0, hatch="////" if turned else None))
+                                 linewidth=0, hatch="////" if turned and kind != "dummy" else None))
 
     # Draw the met4 wiring, met3 buses and met2 vss shields
     for polygon in drawing.cell.polygons:

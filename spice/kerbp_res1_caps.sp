@@ -343,7 +343,7 @@ xcbb_47 cbb_s cbb_o sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcbb_48 cbb_s cbb_o sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcbb_49 cbb_s cbb_o sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* Dummy ring
+* Dummy ring and the spare sites of the trim and storage rows
 xdummy_0 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdummy_1 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdummy_2 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -420,4 +420,44 @@ xdummy_72 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdummy_73 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdummy_74 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xdummy_75 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_76 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_77 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_78 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_79 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_80 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_81 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_82 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_83 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_84 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_85 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_86 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_87 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_88 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_89 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_90 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_91 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_92 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_93 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_94 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_95 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_96 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_97 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_98 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_99 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_100 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_101 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_102 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_103 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_104 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_105 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_106 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_107 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_108 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_109 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_110 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_111 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_112 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_113 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_114 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xdummy_115 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 .ends kerbp_res1_caps
