@@ -40,6 +40,17 @@ Comparator hysteresis
   decision. Fix: inverter buffers between the StrongARM latch and the SR
   stage, and a NOR SR latch.
 
+Comparator offset beyond 20 mV on 100 samples
+  Seen: the 100-sample runs of ``res1_paths`` (doc/corners.rst) put 3 of 200
+  comparator offsets at each corner beyond the row's 20 mV, up to 22.2 mV,
+  while the six samples of CI stayed inside. The bench ``comparator_offset`` on 100 draws
+  gave a sigma of 6.6 mV and 3 sigma of 20.0 to 20.4 mV at the three corners.
+  Cause: the input pair (8/0.15 lvt) is small. The kit's threshold mismatch
+  for it is about 7 mV differential, as much as the whole offset. Fix: an
+  input pair of 16/0.25, four times the gate area. The 3 sigma is now 11.4 to
+  11.6 mV, the ss_cold decision is faster (0.62 against 0.77 ns), and the
+  kickback rises (4.1 against 1.7 mV differential at ff_hot).
+
 Non-overlap gap and early lead spread over the corners
   Seen: the gap and the early lead moved out of their windows between ss_cold
   and ff_hot with plain inverter delay chains. Fix: delay stages discharged

@@ -435,7 +435,7 @@ The switch-gate figures are those of Resonators, Phase-line loads. Each storage 
 The gap holds 0.59 to 0.84 ns over every corner and crossing, and the longest gap on any line (gap_max_ns) is at most 0.92 ns. It is shortest at ff, 1.98 V and -40 C and longest at ss_cold, where the resistor is at its high corner and the gates are slowest. The early lead holds 0.27 to 0.38 ns. The shared sampling gate is off at least 0.13 ns before either early gate starts to open, and stays off for 0.25 ns or more after that gate is fully open. Its two edges cross within 6 ps of each other. The rows of the specification are judged at the three corners only. The slowest edges (the 0.51 pF inverse lines) are above the 150 ps aim, and the settling benches, which drive the real switches, meet their rows with them. cmclk_idle_v is the largest swing of the clock gates and the NOR pair after the release, and what is left is coupling from c1 and c2. The skew figures are systematic. Their spread over mismatch is in doc/corners.rst.
 
 
-.. list-table:: Comparator, from ``signoff sim signoff/kerbp.toml comparator --corner C``
+.. list-table:: Comparator, from ``signoff sim signoff/kerbp.toml comparator --corner C`` (2026-12-23, input pair 16/0.25)
    :header-rows: 1
 
    * - Figure
@@ -446,8 +446,8 @@ The gap holds 0.59 to 0.84 ns over every corner and crossing, and the longest ga
    * - decision_ns at 1 mV
      - at most 1 at ss_cold
      - 0.39
-     - 0.77
-     - 0.27
+     - 0.62
+     - 0.30
    * - wrong_decisions (1 mV, alternating sign)
      - 0
      - 0
@@ -455,14 +455,23 @@ The gap holds 0.59 to 0.84 ns over every corner and crossing, and the longest ga
      - 0
    * - kickback_diff_mv
      -
-     - 1.36
-     - 1.05
-     - 1.70
+     - 2.60
+     - 1.48
+     - 4.07
+   * - kickback_cm_mv
+     -
+     - 23.5
+     - 18.8
+     - 27.4
    * - comparator_uw (one comparator)
      -
-     - 5.3
-     - 3.9
-     - 7.9
+     - 6.4
+     - 4.8
+     - 9.1
+
+The kickback is read on a 1 kohm source with 0.5 pF. The input pair was
+widened from 8/0.15 for its offset (doc/failures.rst), which doubled the
+kickback, and the modulator record runs with it.
 
 The first resonator's settling bench drives the worst transfer that the loop allows. Path B takes a full-scale input (-0.6 V differential) against the decision +1, from a stored -0.46 V, while the output holds path A at -0.35 V, so the output steps by about +1.04 V. These states come from the behavioural loop (``kerbp/loop.py``) at full scale near 10.87 MHz. Besides ``settle_ns`` and ``step_v``, the bench prints ``summing_peak_mv``, the largest differential voltage on OTA1's summing nodes in the first nanosecond after p2 rises. The figures come from the CI run of commit 8922ae6 on 2026-12-22, which runs ``res1_settle`` at each corner at -40, 27 and 85 C, with the capacitor array of RES1 read from its extraction (``signoff sim signoff/kerbp.toml res1_settle --corner C`` runs one corner).
 

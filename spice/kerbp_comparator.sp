@@ -1,15 +1,16 @@
 * kerbp comparator
 .subckt kerbp_comparator inp inn clk q qb vddd vss
 
-* tail, on while clk is high, sized with the pair for 0.77 ns at ss_cold
+* tail, on while clk is high, sized with the pair for 0.62 ns at ss_cold
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
 
 * input pair, lvt for headroom at 0.8 V common mode and 1.62 V
-* W 8 um set by the decision time at ss_cold, not by a gm/ID point
-xinp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
-xinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
+* 4 um2 a side for an offset sigma of 4.4 mV, nearly all of the comparator's
+xinp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
+xinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
 
-* regenerative pair
+* regenerative pair, about 1 mV of offset sigma at the input
+* 3 um wide, because 6 um slows the ss_cold decision to 0.71 ns
 xlnm om op dp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlnp op om dn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlpm om op vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

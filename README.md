@@ -13,9 +13,10 @@ This is the second stage. Every block is a transistor circuit, the corners
 and their crossings are closed, and the first resonator's unit capacitor array
 (`kerbp_res1_caps`) is drawn by a gdstk script, clean in Magic DRC and netgen
 LVS, and extracted. Every bench that holds the first resonator simulates that
-extraction. The model, the trim procedure, the encoder's flow and the
-datasheet come later, and the path mismatch is still wider than the trim can
-reach (see `signoff/pending` and doc/corners.rst).
+extraction. Path A against path B is measured on 100 mismatch samples at each
+corner, and the trim reaches 4.8 sigma or more of it at both ends
+(doc/corners.rst). The model, the trim procedure, the encoder's flow and the
+datasheet come in the next stage (see `signoff/pending`).
 
 Every figure below says where it comes from: the **model**, the
 **schematic** (hand-written SPICE transistors with junction areas and
@@ -87,26 +88,33 @@ Rows of the project's own:
 | comparator_offset_a, comparator_offset_b | ±20 mV, 6 samples | 17.1 mV, 8.4 mV | ss_cold, ff_hot | schematic, mismatch |
 | res1_trim_reach, res1_trim_span | -8 to +7 LSB, 6 samples | 15.3 LSB, 3 sigma -38.8 LSB | ss_cold | extracted array, mismatch (unmet) |
 
-The modulator record reads the 10.867 MHz tone at -0.33 dB (tt), -0.30 dB
-(ss_cold) and -0.54 dB (ff_hot) from the design's linear STF, where the ideal
-1-bit loop reads -0.29 dB. The tone's image about fs/4 is -51.9 dBc at tt and
--53.4 dBc at ss_cold but -29.8 dBc at ff_hot. The row `tone_side` only
-guards the output pairing, so it holds, but an image that high at ff_hot is
-a fault of the design whose cause is not found yet; it stands in
-`signoff/pending`. The first drawing of the array showed the same image at
-tt, and shielding the paths from each other cured it there
-(doc/failures.rst).
+The modulator record reads the 10.867 MHz tone at @@STF@@ from the
+design's linear STF, where the ideal 1-bit loop reads -0.29 dB. The tone's
+image about fs/4 reads @@IMG@@. A 256-sample record's image bin says little
+about the path mismatch: the ideal 1-bit loop, with no mismatch at all, gives
+-56.9 dBc at the median and -29.0 dBc at the worst over 360 starting phases
+of the same tone (`benches/loop_image.py`), and a fit of each path's
+resonator coefficients on the ff_hot record (`benches/path_fit.py`) finds
+the four slot classes alike within 0.2% (doc/failures.rst). The row
+`tone_side` (at most -20 dBc) therefore only guards the output pairing, and
+the path mismatch is measured by `res1_paths`.
 
 Path A against path B, from the mismatch bench `res1_paths` and its Monte
-Carlo (doc/corners.rst): the sampling skew has a standard deviation of
-5.5 ps at tt and 9.8 ps at ss_cold, four to six times its 1.5 ps budget,
-while the capacitor ratio (0.03%) and the tracking time constants (0.4 to
-2.8 ps) are inside theirs. The trim's step is about 1 ps of delay, so its
-codes reach about -8 to +7 ps, which is 1.5 sigma at tt and 0.8 sigma at
-ss_cold against the specification's 3 sigma. On the extracted array the
-paths' capacitances are equal (Cs1A and Cs1B at 1000b: 513.1 and 514.5 fF
-on the two sides at tt, `res1_caps`), because path B is path A turned half
-a turn.
+Carlo of 100 samples at each corner (doc/corners.rst, commit 0fd4706):
+the sampling skew has a standard deviation of 2.1 ps at tt, 2.6 ps at
+ss_cold and 0.9 ps at ff_hot, above its 1.5 ps budget at the first two, and
+the tracking time constants differ by 0.5, 2.7 and 0.1 ps. Along the trim's
+direction the path mismatch has a sigma of 2.2, 3.6 and 1.0 ps, against a
+trim step of 2.5, 2.6 and 2.4 ps, so codes 0000b and 1111b reach 9.6 and 7.6
+sigma at tt, 5.8 and 4.8 sigma at ss_cold, and 20.9 and 16.1 sigma at
+ff_hot, and no sample lies outside the span. The image at 10.64 MHz that the
+mismatch predicts before trim is -70.2 dBc at its worst (ss_cold). The same
+run put 3 of 200 comparator offsets at each corner beyond 20 mV, so the
+comparator's input pair was widened, and its offset now has a 3 sigma of 11.4
+to 11.6 mV on 100 draws at each corner (`comparator_offset`).
+On the extracted array the paths' capacitances at 1000b are equal to the
+step (`res1_caps`, mid-code error 0 LSB at every corner), because path B is
+path A turned half a turn; the trim step is 0.971 fF at tt, 0.19% of Cs.
 
 ## Commands
 
