@@ -271,6 +271,10 @@ Tone image at ff_hot on the shielded array
   first drawn array above, so the runs with parts of its extraction removed
   may have moved the tone's effective phase rather than an asymmetry. The row
   ``tone_side`` (at most -20 dBc) keeps 9 dB over the ideal loop's worst.
+  The CI run of 2026-12-23 (commit a046f5c), with the comparator's wider
+  input pair, reads -30.0 dBc at tt, -55.8 dBc at ss_cold and -30.4 dBc at
+  ff_hot, and the slot-class fit on those records again finds no split by
+  path (README).
 
 Capacitor array: storage plates coupled to the trim and sampling nets
   Seen: ``benches/path_fit.py`` on the ff_hot modulator record of 2026-12-23

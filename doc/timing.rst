@@ -473,7 +473,7 @@ The kickback is read on a 1 kohm source with 0.5 pF. The input pair was
 widened from 8/0.15 for its offset (doc/failures.rst), which doubled the
 kickback, and the modulator record runs with it.
 
-The first resonator's settling bench drives the worst transfer that the loop allows. Path B takes a full-scale input (-0.6 V differential) against the decision +1, from a stored -0.46 V, while the output holds path A at -0.35 V, so the output steps by about +1.04 V. These states come from the behavioural loop (``kerbp/loop.py``) at full scale near 10.87 MHz. Besides ``settle_ns`` and ``step_v``, the bench prints ``summing_peak_mv``, the largest differential voltage on OTA1's summing nodes in the first nanosecond after p2 rises. The figures come from the CI run of commit 8922ae6 on 2026-12-22, which runs ``res1_settle`` at each corner at -40, 27 and 85 C, with the capacitor array of RES1 read from its extraction (``signoff sim signoff/kerbp.toml res1_settle --corner C`` runs one corner).
+The first resonator's settling bench drives the worst transfer that the loop allows. Path B takes a full-scale input (-0.6 V differential) against the decision +1, from a stored -0.46 V, while the output holds path A at -0.35 V, so the output steps by about +1.04 V. These states come from the behavioural loop (``kerbp/loop.py``) at full scale near 10.87 MHz. Besides ``settle_ns`` and ``step_v``, the bench prints ``summing_peak_mv``, the largest differential voltage on OTA1's summing nodes in the first nanosecond after p2 rises. The figures come from the CI run of commit a046f5c on 2026-12-23, which runs ``res1_settle`` at each corner at -40, 27 and 85 C, with the capacitor array of RES1 read from its extraction (``signoff sim signoff/kerbp.toml res1_settle --corner C`` runs one corner).
 
 .. list-table:: First resonator, worst transfer
    :header-rows: 1
@@ -483,18 +483,18 @@ The first resonator's settling bench drives the worst transfer that the loop all
      - summing_peak_mv at -40, 27, 85 C
      - step_v
    * - tt
-     - 13.22, 15.00, 16.19
-     - 403, 403, 404
-     - 1.05
+     - 12.90, 14.69, 15.91
+     - 406, 407, 408
+     - 1.06
    * - ss_cold
-     - 13.54, 15.88, 17.32
-     - 396, 396, 398
-     - 1.05
+     - 13.62, 15.37, 17.02
+     - 399, 399, 400
+     - 1.06
    * - ff_hot
-     - 12.75, 14.41, 15.52
-     - 394, 393, 392
-     - 1.05
+     - 12.59, 14.19, 15.33
+     - 398, 398, 397
+     - 1.06
 
-Note that the worst transfer leaves 0.68 ns of the 18 ns bound at ss_cold and 85 C.
+Note that the worst transfer leaves 0.98 ns of the 18 ns bound at ss_cold and 85 C.
 
 Most of the summing-node peak comes from the storage capacitors, which connect the stored value of path B to an output that still holds path A, and from the OTA slewing to the new value, not from the DAC step.

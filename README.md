@@ -48,7 +48,7 @@ CLKOUT, in the middle of the odd slot, and the output stream is A then B.
 ## Results
 
 Each value is the worst over the corners, temperatures and samples that its
-row names, from the CI run of commit 8922ae6 on 2026-12-22 (`bash .ci/run`
+row names, from the CI run of commit a046f5c on 2026-12-23 (`bash .ci/run`
 on a clean clone, which runs `signoff run` on both configurations). A
 single bench at one corner is run with `signoff sim signoff/kerbp.toml BENCH
 --corner C`. "Extracted array" means schematic transistors with the first
@@ -60,12 +60,12 @@ resonator's drawn capacitor array as extracted.
 | ota_stability | >= 60 deg | 79.9 deg | ss_cold, -40 C | schematic |
 | cmfb_stability | >= 45 deg | 78.4 deg | ss_cold, -40 C | schematic |
 | booster_stability | >= 45 deg | 55.6 deg | ff_hot, -40 C | schematic |
-| res1_settling | <= 18 ns | 17.32 ns | ss_cold, 85 C | extracted array |
-| res2_settling | <= 18 ns | 13.07 ns | ss_cold, 85 C | schematic |
-| function_typical | within ±1 dB | -0.33 dB | tt | extracted array |
-| stf_tone | within ±1 dB | -0.54 dB | ff_hot | extracted array |
-| swing | margin >= 0 mV | 282.5 mV | ff_hot | extracted array |
-| power | <= 15 mW | 4.36 mW | tt | extracted array |
+| res1_settling | <= 18 ns | 17.02 ns | ss_cold, 85 C | extracted array |
+| res2_settling | <= 18 ns | 13.26 ns | ss_cold, 85 C | schematic |
+| function_typical | within ±1 dB | -0.10 dB | tt | extracted array |
+| stf_tone | within ±1 dB | -0.27 dB | ss_cold | extracted array |
+| swing | margin >= 0 mV | 275.6 mV | ff_hot | extracted array |
+| power | <= 15 mW | 4.47 mW | tt | extracted array |
 | startup | <= 748 ns | 630.8 ns | ss_cold | extracted array |
 | trim_centred | within ±0.5 LSB | 0 LSB | all three | extracted array alone |
 | peak_sndr | >= 66 dB | not measured | | model (not built) |
@@ -77,44 +77,53 @@ Rows of the project's own:
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| tone_side (image of the tone about fs/4) | <= -20 dBc | -29.8 dBc | ff_hot | extracted array |
-| phase_gap, phase_gap_return | 0.5 to 1 ns | 0.643 ns | ff_hot | schematic |
-| early_lead | 0.2 to 0.5 ns | 0.293 ns | ff_hot | schematic |
-| sampling_skew (systematic) | ±2 ps | +0.26 ps | tt | schematic |
-| storage_phases_open | <= 0 ns | -0.649 ns | ff_hot | schematic |
-| summing_side_first | >= 0.05 ns | 0.264 ns | ff_hot | schematic |
-| cmclk_match | <= 5 ps | 1.1 ps | tt | schematic |
-| comparator_decision | <= 1 ns | 0.772 ns | ss_cold | schematic |
-| comparator_offset_a, comparator_offset_b | ±20 mV, 6 samples | 17.1 mV, 8.4 mV | ss_cold, ff_hot | schematic, mismatch |
-| res1_trim_reach, res1_trim_span | -8 to +7 LSB, 6 samples | 15.3 LSB, 3 sigma -38.8 LSB | ss_cold | extracted array, mismatch (unmet) |
+| tone_side (image of the tone about fs/4) | <= -20 dBc | -29.98 dBc | tt | extracted array |
+| phase_gap, phase_gap_return | 0.5 to 1 ns | 0.638 ns | ff_hot | schematic |
+| early_lead | 0.2 to 0.5 ns | 0.298 ns | ff_hot | schematic |
+| sampling_skew (systematic) | ±2 ps | +0.002 ps | ss_cold | schematic |
+| sampling_skew_spread (mean and 3 sigma, 10 samples) | ±4.5 ps | -0.03 ps | ff_hot | schematic, mismatch |
+| sample_first | >= 0.05 ns | 0.131 ns | ff_hot | schematic |
+| sample_held | >= 0.1 ns | 0.321 ns | ss_cold | schematic |
+| storage_phases_open | <= 0 ns | -0.644 ns | ff_hot | schematic |
+| summing_side_first | >= 0.05 ns | 0.268 ns | ff_hot | schematic |
+| cmclk_match | <= 5 ps | 0.1 ps | ff_hot | schematic |
+| comparator_decision | <= 1 ns | 0.615 ns | ss_cold | schematic |
+| comparator_offset_a, comparator_offset_b | ±20 mV, 6 samples | 5.97 mV, 6.44 mV | ss_cold | schematic, mismatch |
+| comparator_offset_spread (mean and 3 sigma, 100 samples) | ±20 mV | 11.55 mV | tt | schematic, mismatch |
+| res1_trim_reach | -8 to +7 LSB, 6 samples | -1.60 LSB | ss_cold | extracted array, mismatch |
+| res1_trim_span (mean and 3 sigma, 6 samples) | -8 to +7 LSB | -2.99 to +2.14 LSB | ss_cold | extracted array, mismatch |
 
-The modulator record reads the 10.867 MHz tone at @@STF@@ from the
-design's linear STF, where the ideal 1-bit loop reads -0.29 dB. The tone's
-image about fs/4 reads @@IMG@@. A 256-sample record's image bin says little
-about the path mismatch: the ideal 1-bit loop, with no mismatch at all, gives
--56.9 dBc at the median and -29.0 dBc at the worst over 360 starting phases
-of the same tone (`benches/loop_image.py`), and a fit of each path's
-resonator coefficients on the ff_hot record (`benches/path_fit.py`) finds
-the four slot classes alike within 0.2% (doc/failures.rst). The row
-`tone_side` (at most -20 dBc) therefore only guards the output pairing, and
-the path mismatch is measured by `res1_paths`.
+The modulator record reads the 10.867 MHz tone at -0.10 dB (tt), -0.27 dB
+(ss_cold) and -0.09 dB (ff_hot) from the design's linear STF, where the ideal
+1-bit loop reads -0.29 dB. The tone's image about fs/4 reads -30.0 dBc at tt,
+-55.8 dBc at ss_cold and -30.4 dBc at ff_hot. A 256-sample record's image bin
+says little about the path mismatch. The ideal 1-bit loop, with no mismatch at
+all, gives -56.9 dBc at the median and -29.0 dBc at the worst over 360
+starting phases of the same tone (`benches/loop_image.py`). A fit of each slot
+class's resonator coefficients on the three records of the same CI run
+(`benches/path_fit.py`) finds RES1's four classes alike within 0.3% in pole,
+input and DAC gain at tt and ff_hot. At ss_cold, where the fit leaves 0.8 mV
+rms against 0.2 to 0.3 mV, they spread by 0.4% in pole and 1.9% in input gain,
+and the spread does not follow the path. The row `tone_side` (at most -20 dBc)
+therefore only guards the output pairing, and the path mismatch is measured by
+`res1_paths`.
 
 Path A against path B, from the mismatch bench `res1_paths` and its Monte
-Carlo of 100 samples at each corner (doc/corners.rst, commit 0fd4706):
-the sampling skew has a standard deviation of 2.1 ps at tt, 2.6 ps at
-ss_cold and 0.9 ps at ff_hot, above its 1.5 ps budget at the first two, and
-the tracking time constants differ by 0.5, 2.7 and 0.1 ps. Along the trim's
-direction the path mismatch has a sigma of 2.2, 3.6 and 1.0 ps, against a
-trim step of 2.5, 2.6 and 2.4 ps, so codes 0000b and 1111b reach 9.6 and 7.6
-sigma at tt, 5.8 and 4.8 sigma at ss_cold, and 20.9 and 16.1 sigma at
-ff_hot, and no sample lies outside the span. The image at 10.64 MHz that the
-mismatch predicts before trim is -70.2 dBc at its worst (ss_cold). The same
-run put 3 of 200 comparator offsets at each corner beyond 20 mV, so the
-comparator's input pair was widened, and its offset now has a 3 sigma of 11.4
-to 11.6 mV on 100 draws at each corner (`comparator_offset`).
-On the extracted array the paths' capacitances at 1000b are equal to the
-step (`res1_caps`, mid-code error 0 LSB at every corner), because path B is
-path A turned half a turn; the trim step is 0.971 fF at tt, 0.19% of Cs.
+Carlo of 100 samples at each corner (doc/corners.rst, commit 0fd4706): the
+sampling skew has a standard deviation of 2.1 ps at tt, 2.6 ps at ss_cold and
+0.9 ps at ff_hot, above its 1.5 ps budget at the first two, and the tracking
+time constants differ by 0.5, 2.7 and 0.1 ps. Along the trim's direction the
+path mismatch has a sigma of 2.2, 3.6 and 1.0 ps, against a trim step of 2.5,
+2.6 and 2.4 ps, so codes 0000b and 1111b reach 9.6 and 7.6 sigma at tt, 5.8
+and 4.8 sigma at ss_cold, and 20.9 and 16.1 sigma at ff_hot, and no sample
+lies outside the span. The image at 10.64 MHz that the mismatch predicts
+before trim is -70.2 dBc at its worst (ss_cold). The same run also put 3 of
+200 comparator offsets at each corner beyond 20 mV, so the comparator's input
+pair was widened, and its offset now has a 3 sigma of 11.4 to 11.6 mV on 100
+draws at each corner (`comparator_offset`). On the extracted array the paths'
+capacitances at 1000b are equal to the step (`res1_caps`, mid-code error 0 LSB
+at every corner), because path B is path A turned half a turn. The trim step
+there is 0.971 fF at tt, 0.19% of Cs.
 
 ## Commands
 
@@ -155,16 +164,21 @@ and the SKY130 kit in `$PDK_ROOT`.
 
 ## CPU time
 
-From the CI run of commit 8922ae6 on a clean clone, 2026-12-22 on this
-machine (8 cores), one ngspice thread a run. The whole CI took 26.5 minutes,
-of which `signoff run signoff/kerbp.toml` took 17.7 minutes for its benches
+From the CI run of commit a046f5c on a clean clone, 2026-12-23 on this
+machine (8 cores), one ngspice thread a run. The whole CI took 27.6 minutes,
+of which `signoff run signoff/kerbp.toml` took 19.4 minutes for its benches
 and `signoff run signoff/kerbp_res1_caps.toml` about 4 minutes, most of it
 the planted layout fault.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| modulator (swing sweep and 288-sample record), CPU | 15.8 min | 16.2 min | 15.2 min |
-| res1_paths, one sample, CPU | | 2.2 to 2.6 min | 2.2 to 2.6 min |
+| modulator (swing sweep and 288-sample record), CPU | 16.4 min | 17.5 min | 15.9 min |
+| res1_paths, one sample, CPU | | 2.4 to 2.9 min | 2.4 to 2.9 min |
+| comparator_offset, one sample, wall | 1.7 s | | |
+
+The comparator_offset figure comes from a separate run of its 100 tt samples
+on one core (`signoff sim signoff/kerbp.toml comparator_offset --corner tt
+--samples 100 -j 1`, 2026-12-23, 167 s), not from the CI run.
 
 The modulator record uses trapezoidal integration, which halved its CPU time
 against gear with smaller errors against a tight reference (design review,
