@@ -5,7 +5,7 @@
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74
 
 * input pair, lvt for headroom at 0.8 V common mode and 1.62 V
-* 4 um2 a side for an offset sigma of 4.4 mV, nearly all of the comparator's
+* 4 um2 a side for an offset sigma of 3.8 mV, nearly all of the comparator's
 xinp dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
 xinn dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 nf=8 ad=2.32 as=2.9 pd=2.32 ps=6.9
 
