@@ -264,8 +264,8 @@ if overlap_ns > 0
 end
 print storage_overlap_ns
 
-* summing-side storage phases open before their output-side lines: the lead of
-* the nfet lines' falling edges and of the pfet lines' rising edges
+* summing-side storage phases open before their output-side lines: how early
+* the nfet lines fall and the pfet lines rise
 let z1 = (v(p1x1s) + v(p1ix1s) + abs(v(p1x1s) - v(p1ix1s))) / 2
 let z2 = (v(p2x2s) + v(p2ix2s) + abs(v(p2x2s) - v(p2ix2s))) / 2
 let b1 = (v(p1x1b) + v(p1ix1b) - abs(v(p1x1b) - v(p1ix1b))) / 2

@@ -109,7 +109,8 @@ therefore only guards the output pairing, and the path mismatch is measured by
 `res1_paths`.
 
 Path A against path B, from the mismatch bench `res1_paths` and its Monte
-Carlo of 100 samples at each corner (doc/corners.rst, commit 0fd4706): the
+Carlo of 100 samples at each corner (doc/corners.rst, commit 0fd4706,
+schematic transistors with mismatch on the extracted array): the
 sampling skew has a standard deviation of 2.1 ps at tt, 2.6 ps at ss_cold and
 0.9 ps at ff_hot, above its 1.5 ps budget at the first two, and the tracking
 time constants differ by 0.5, 2.7 and 0.1 ps. Along the trim's direction the
