@@ -96,10 +96,11 @@ def baseband(stream, length=None, analog=False):
     blocks = mixed[:(count + PHASES - 1) * RATE].reshape(-1, RATE)
     kernel = 2 * LOWPASS[::-1].reshape(PHASES, RATE)
 
-    # Sum the filter one phase block at a time
+    # Sum the filter one phase block at a time. einsum keeps to one thread,
+    # where a matrix product would spread over every core for no gain.
     out = np.zeros(count, dtype=complex)
     for phase in range(PHASES):
-        out += blocks[phase:phase + count] @ kernel[phase]
+        out += np.einsum("ij,j->i", blocks[phase:phase + count], kernel[phase])
     return out
 
 
