@@ -194,7 +194,7 @@ were not simulated in that review.
      - medium
      - A step of 3.3 to 3.8 ps makes an injected mismatch of 2.5 sigma only 1.6 to 2.3 LSB, so a search stuck at mid-code passes "within 1 LSB of the best".
      - The trim known-answer tests inject mismatch in steps (about 2.5, 5.5 and both end codes), require the best code, and a planted search that holds mid-code must fail them.
-     - Stage three: the trim procedure and its tests (``signoff/pending``).
+     - The trim known-answer tests on the behavioural loop (``tests/test_trim.py``): path B late by about 2.5 and 5.5 steps either way ends on the best code, and 10 steps beyond either end ends on that end code. The planted searches that hold mid-code or decide on the opposite sign (``tests/faults/``) fail all six cases.
    * - U5
      - low
      - The reason given for the larger step did not follow from the plan's own conversion, by which the four-unit divider already spanned -15 to +13 ps.
