@@ -12,9 +12,11 @@ CHANNEL_HZ = 200e3
 # Kaiser-window lowpass of 16 taps a phase. Aliases of the 400 kS/s output
 # land in the channel only from 300 kHz off fs/4 and beyond, so the cutoff
 # sits half way from the 100 kHz channel edge. The response is flat within
-# 2e-5 dB to 100 kHz and at least 119 dB down from 300 kHz. The shaped noise
-# of the ideal loop folded into the channel reads about -125 dBFS, against
-# about -79 dBFS of noise in the channel at -6 dBFS.
+# 2e-5 dB to 100 kHz and at least 119 dB down from 300 kHz. Even a stream of
+# full power could fold no more than -113 dBFS into the channel. From the
+# ideal loop's spectrum at -6 dBFS the folded noise comes to about -170 dBFS,
+# against -82 dBFS of the channel's own noise. The beta is Kaiser's rule for
+# 120 dB.
 PHASES = 16
 TAPS = PHASES * RATE
 CUTOFF_HZ = 200e3

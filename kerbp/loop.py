@@ -4,7 +4,7 @@ import numpy as np
 
 from .spectrum import FS, G1, G2
 
-NOISE_SEED = 20261223
+NOISE_SEED = 17
 
 
 def tone(count, freq, amplitude, phase=0.0, skew=0.0):

@@ -16,17 +16,23 @@ CODES = 1 << BITS
 MID_CODE = 1 << (BITS - 1)
 
 # Record length. The ideal loop's channel noise is about -80 dBFS at
-# -6 dBFS, shaped as f^4, so its density 60 kHz off fs/4 is about 3e-14 /Hz.
+# -6 dBFS. Shaped as f^4, its density 60 kHz off fs/4 is about 3e-14 /Hz.
 # Over RECORD samples (6.1 ms) the Kaiser window's 2.3 bins are 375 Hz wide,
 # which leaves 3.5e-6 of tone amplitude, 7e-6 of image ratio against the
 # 0.5 tone, and 5e-6 (-106 dBc) along the trim's direction, 0.06 of one
-# step (8.4e-5). DISCARD covers the loop's settling after a code change
-# (poles at radius 0.87 a path cycle) many times over.
+# step (8.4e-5).
+# The behavioural loop adds an offset along the trim's direction that moves
+# by 1e-5 to 3e-5 rms from one tone phase or noise seed to the next and does
+# not shrink from 2^17 to 2^21 samples, so a longer record buys nothing
+# against it.
+# DISCARD covers the loop's settling after a code change (poles at radius
+# 0.87 a path cycle) many times over.
 DISCARD = 4096
 RECORD = 1 << 18
 
-# A 0.19% step spans about 1.3e-3 from code 0 to code 15. Below MIN_SPAN the
-# trim is not acting, and the direction would be set by noise.
+# A 0.19% step spans about 1.3e-3 from code 0 to code 15. MIN_SPAN is a sixth
+# of that and 30 times the noise of one image. Below it the trim is taken as
+# not acting.
 MIN_SPAN = 2e-4
 
 
@@ -86,14 +92,18 @@ def along(image, direction):
 def search(measure):
     """Trim code that cancels the image, by successive approximation.
 
-    `measure(code)` applies the code and returns the record of that code
-    (see record_image). The images of codes 0000b and 1111b set the trim's
-    own direction, and each bit from the MSB down is kept while the image
-    along that direction stays negative. Of the final code and the one
+    The tester applies a sine at TONE_HZ (10.76 MHz) and LEVEL_DBFS
+    (-6 dBFS) and reads the image at IMAGE_HZ (10.64 MHz). `measure(code)`
+    applies the code to TRIM[3:0] and returns DISCARD + RECORD decisions at
+    fs, path A first (see record_image).
+
+    The images of codes 0000b and 1111b set the trim's own direction. Each
+    bit from the MSB down, starting at MID_CODE (1000b), is kept while the
+    image along that direction stays negative. Of the final code and the one
     above it, the one with the smaller image is taken. Both were measured by
-    then, so the comparison costs no record. A search takes 5 or 6 records.
-    Raises TrimError on a bad record (see record_image) and on a span from
-    code 0 to code 15 below MIN_SPAN.
+    then, so the comparison costs no record, and a search takes 5 or 6
+    records. Returns a TrimResult. Raises TrimError on a bad record (see
+    record_image) and on a span from code 0 to code 15 below MIN_SPAN.
     """
     images = {}
 
