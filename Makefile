@@ -3,7 +3,7 @@
 PYTHON ?= $(shell [ -x .venv/bin/python ] && echo .venv/bin/python || echo python3)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build encoder gds test tables tone crossings mismatch signoff clean
+.PHONY: all build encoder gds test model tables tone crossings mismatch signoff clean
 
 all: build
 
@@ -23,6 +23,10 @@ build/gds/kerbp_res1_caps.gds: layout/kerbp_res1_caps.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the model on its embedded typical parameters: SNDR against input level
+model:
+	$(PYTHON) -m kerbp.model
 
 # sizing tables, recorded in tables/ (not a CI step)
 tables:

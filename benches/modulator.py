@@ -12,8 +12,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from kerbp import rawfile, record, spectrum  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from kerbp import model, rawfile, record, spectrum  # noqa: E402
 from kerbp.ngspice import write_spiceinit  # noqa: E402
+from parameters import model_parameters  # noqa: E402
 
 FS = spectrum.FS
 SLOT = 1 / FS
@@ -23,6 +25,7 @@ SAMPLES = 256
 TONE = 65 * FS / SAMPLES
 AMPLITUDE = 0.15
 VCM_IN = 0.8
+MODEL_FIRST_SLOT = 33
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -173,7 +176,22 @@ def main():
              (data["v(ibias)"], np.full_like(t, 10e-6))]
     power = record.average_power(t, pairs, start, stop_record)
 
+    # Run the model on the same stimulus. Its first kept decision, path A's,
+    # ends slot 33 after its reset; the transistors' ends half a slot before
+    # its capture edge, so the tone's phase lines up within a fraction of a slot.
+    say(f"model on the same stimulus at {corner}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    values, _ = model_parameters(folder / "blocks", say)
+    compiled = model.compile_model(folder / "model", values)
+    first = capture_edges[DISCARD // 2] - SLOT / 2
+    phase = 2 * np.pi * TONE * (first - (MODEL_FIRST_SLOT + 1) * SLOT) + np.pi / 2
+    modelled = model.record(compiled, folder / "model", 2 * AMPLITUDE, TONE, SAMPLES, discard=DISCARD,
+                            phase=phase, seed=1, name="tone")
+    model_dbfs = spectrum.tone_dbfs(modelled, TONE, SAMPLES)
+
     print(f"tone_dbfs = {tone_dbfs:.4f}")
+    print(f"model_tone_dbfs = {model_dbfs:.4f}")
+    print(f"agreement_db = {model_dbfs - tone_dbfs:.4f}")
     print(f"stf_error_db = {stf_error:.4f}")
     print(f"image_dbc = {image:.2f}")
     print(f"swing1_mv = {limits['swing1_mv']:.1f}")

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+"""kerbp model, SNDR against input level"""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from kerbp import model  # noqa: E402
+from parameters import model_parameters, run_folder  # noqa: E402
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+def main():
+    folder, corner = run_folder("model")
+
+    # Take the parameters
+    values, _ = model_parameters(folder, say)
+    compiled = model.compile_model(folder / "model", values, simulator="verilator")
+
+    # Sweep the input level
+    rows = model.sweep(compiled, folder / "model", report=lambda text: say(f"{corner}: {text}"))
+    with open(folder / "sweep.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["level_dbfs", "sndr_db"])
+        writer.writerows(rows)
+    peak, level, dynamic_range = model.peak_and_range(rows)
+    if level == model.SWEEP_LEVELS_DBFS[-1]:
+        say("the SNDR still rises at the highest level of the sweep")
+
+    print(f"peak_sndr_db = {peak:.2f}")
+    print(f"peak_level_dbfs = {level:.1f}")
+    print(f"sndr_m6dbfs_db = {dict(rows)[-6]:.2f}")
+    print(f"dynamic_range_db = {dynamic_range:.2f}")
+    usage = os.times()
+    print(f"cpu_minutes = {(usage.user + usage.system + usage.children_user + usage.children_system) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

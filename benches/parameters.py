@@ -1,0 +1,40 @@
+"""Model parameters from the block simulations of one corner and draw."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import blocksim
+
+
+def run_folder(bench):
+    """This run's folder and corner; the bench must run through signoff."""
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
+        if not os.environ.get(key):
+            sys.exit(f"{bench}: {key} is not set; run this bench through signoff")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
+
+
+def model_parameters(folder, say):
+    """Parameters of kerbp_model from this run's block simulations: both
+    amplifiers in their resonator feedback, and RES1's paths on this run's
+    mismatch draw (none in a run without samples). RES2 keeps its nominal
+    capacitors and the comparators no offset."""
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    started = time.process_time()
+    amplifiers = blocksim.ota(folder / "ota")
+    paths = blocksim.paths(folder / "paths")
+    say(f"block simulations done in {time.process_time() - started:.1f} s of own CPU")
+    values = {"TEMP_K": temp + 273.15}
+    for number, name in ((1, "ota1"), (2, "ota2")):
+        figures = amplifiers[name]
+        values |= {f"GAIN{number}": figures["gain"], f"LOOP{number}": figures["loop_gain"],
+                   f"UNITY{number}": figures["unity_hz"], f"SLEW{number}": figures["slew_v_per_s"],
+                   f"NOISE{number}": figures["noise_v_rms"]}
+    values |= {"CS1A": paths["cs_a"], "CS1B": paths["cs_b"], "TRIM_STEP": paths["trim_step"],
+               "CH1A": paths["ch_a"], "CH1B": paths["ch_b"], "DELAY_A": paths["delay_a"],
+               "DELAY_B": paths["delay_b"], "TAU_A": paths["tau_a"], "TAU_B": paths["tau_b"]}
+    for name, value in sorted(values.items()):
+        say(f"{name} = {value:.6g}")
+    return values, paths

@@ -1,0 +1,95 @@
+Real-number model
+=================
+
+``model/kerbp_model.sv`` is a SystemVerilog model of the whole loop in real
+numbers, for the records that are too long for the transistors: the SNDR
+against input level, the output spectrum and the trim search. It steps once a
+slot of the 42.8 MHz clock. ``model/kerbp_model_tb.sv`` drives it with a tone
+and writes the decisions, path A first, and ``kerbp/model.py`` compiles and
+runs both in Icarus Verilog on one thread.
+
+Loop
+----
+
+Each slot, one path of RES1 transfers and the other path of RES2 transfers,
+as in the phase table of the timing notes. With ``p`` the path, ``x`` its
+input sample, ``v`` its last decision (plus or minus VREF, 0.6 V
+differential), ``y`` each resonator's output and the previous value of the
+same path written ``y'``::
+
+    y1 = -a1 y1' + g1p (v - x)          first resonator, path p
+    y2 = -a2 y2' + g2p (y1 + v)         second resonator, one slot later
+    v  = VREF sign(y2 + offset_p)       comparator of path p
+
+    a = (1 + 1/A) / (1 + 1/T)           pole, amplifier gain A, loop gain T
+    g = (Cs/Ch) / (1 + 1/T)             per path; Cs1B moves with the trim code
+
+With an ideal amplifier and no noise, the model's decisions are those of the
+loop equations bit for bit (``tests/test_model.py``).
+
+Each transfer starts from the amplifier's last output, which belongs to the
+other path. The output slews at the slew rate until its error is slew rate
+times tau, then settles with tau = 1/(2 pi f_u), where f_u is the unity-gain
+frequency of the amplifier's loop in the resonator, for the 21 ns that a
+transfer has after the non-overlap gap and the decision. An error that is
+left is carried on to the next transfer of that path and to RES2.
+
+Each path samples the input tone through a first-order network with its own
+time constant, at its own instant. A path that samples late by dt gives an
+image of omega dt / 2 at fs/2 minus the tone.
+
+Noise
+-----
+
+Every sampling of a Cs adds kT/C noise, 2kT/Cs differential, at the corner's
+temperature. Every transfer adds the amplifier's output noise, the rms of
+``.noise`` over its band with the transfer switches in place. ngspice has no
+periodic noise analysis, so this is an estimate from a small-signal analysis
+of the transfer phase, not a noise figure of the clocked circuit. The draws
+come from the standard's ``$dist_normal`` with a fixed seed a record.
+
+Parameters
+----------
+
+The benches take every parameter from transistor simulations at the same
+corner and on the same mismatch draw (``benches/blocksim.py``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Parameter
+     - Meaning
+     - Simulation
+   * - GAIN1, GAIN2
+     - Amplifier DC gain with its resonator load
+     - ac, transfer phase
+   * - LOOP1, LOOP2, UNITY1, UNITY2
+     - Loop gain and its unity-gain frequency in the resonator feedback
+     - ac, transfer phase, double injection
+   * - SLEW1, SLEW2
+     - Differential output slew rate, the smaller of rising and falling
+     - transient, the largest step of the loop
+   * - NOISE1, NOISE2
+     - Output noise of one transfer, rms
+     - ``.noise``, default solver
+   * - CS1A, CS1B, TRIM_STEP, CH1A, CH1B
+     - RES1's capacitors per path at mid-code and the trim step
+     - the extracted array's capacitances on this draw
+   * - DELAY_A, DELAY_B, TAU_A, TAU_B
+     - Each path's sampling instant and tracking time constant
+     - the phase generator's transient and the sampling network's ac runs
+   * - TEMP_K
+     - kT/C
+     - the corner
+
+RES2's capacitors stay at their drawn ratio, 0.25, because its path mismatch
+reaches the output through RES1's gain and the loop. The comparators have
+no offset in the model: the loop shapes an offset like the quantisation
+error, and ``comparator_offset`` holds it within 20 mV. Switch charge
+injection, the input-dependent charge of U2 in the design review, clock
+jitter and the comparators' metastability are not modelled.
+
+``kerbp/model.py`` also embeds a typical set, the figures of these
+simulations at tt, which ``make model`` runs with no simulator other than
+Icarus.
