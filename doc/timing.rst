@@ -198,6 +198,126 @@ The encoder is synthesised with Yosys and converted to a SPICE subcircuit of kit
    TMPDIR=/tmp yosys -q -s rtl/synth.ys
    python3 rtl/to_spice.py build/kerbp_encoder.v build/spice/kerbp_encoder.sp
 
+Encoder logic bench
+-------------------
+
+The testbench ``benches/kerbp_encoder_tb.sv`` drives CLK at 42.8 MHz and compares the encoder with a reference model of the sequence given under Phase generation and Reset. The model counts rising clock edges from the release of RST_N. ``run`` rises on the falling edge after the second of them, and every rising edge after that is the middle of a slot, the first one in p1. ``ga`` rises in the middle of p1 and falls in the middle of p2, ``x2`` toggles in the middle of p1 and ``x1`` in the middle of p2, and ``gb``, ``ix1`` and ``ix2`` are their inverses. In reset every output holds its value from the Reset section.
+
+RST_N is low from time 0, because the registers start unknown. The bench releases reset at six points of the clock period (0.10, 0.35, 0.45, 0.60, 0.85 and 0.95 of a period after a falling edge), runs for 40 to 45 periods, so that each run stops at a different point of the four-slot sequence, and then asserts reset again, also at a different point each time. Every output is compared with the model a quarter period after each rising and each falling clock edge, and 2 ns after each assertion of reset, so a reset that waits for a clock edge is caught.
+
+.. list-table:: Bench figures
+   :header-rows: 1
+
+   * - Figure
+     - Counts
+   * - failures
+     - output bits that differ from the model (``!==``), at every compare
+   * - unknown_outputs
+     - output bits that are X or Z (``$isunknown``), in reset and after the release
+
+``encoder_sim`` runs the testbench with Icarus twice, on the RTL and on the synthesised netlist ``build/kerbp_encoder.v`` (``make encoder``) with the kit's functional cell models, and prints the sum of both runs. In those models every flip-flop switches 1 ns after its clock edge and the gates have no delay, well inside the quarter period before a compare. A missing tool or netlist, a failed compile or run, or a run without its summary line stops the bench with an error. You can run it alone with::
+
+   signoff sim signoff/kerbp.toml encoder_sim --corner tt
+
+The planted fault ``tests/faults/encoder_x2_level.patch`` makes ``x2`` toggle while ``ga`` is high, so it moves in the middle of p2 together with ``x1``. The fault's build synthesises the netlist again, so both runs see it.
+
+Encoder place and route
+-----------------------
+
+``encoder_flow`` runs the stock OpenROAD flow scripts of the kit from synthesis to the final report (``make finish``) on ``rtl/kerbp_encoder.sv``, with ``flow/config.mk`` and the constraints ``flow/kerbp_encoder.sdc``. Every file of the flow is written under the bench's run folder. The bench then reads ``6_final.odb`` and the flow's SPEF in OpenROAD once for each corner, with that corner's Liberty alone and the same constraints, and prints the worst setup or hold slack over both corners as ``slack_ns``.
+
+.. list-table:: Flow settings
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Platform, synthesis
+     - sky130hd, Yosys with the slang frontend on the typical Liberty
+   * - Slow corner (SLOW_LIB_FILES)
+     - ``sky130_fd_sc_hd__ss_n40C_1v60.lib``, ss at 1.60 V and -40 C, the slower of the two ss files at 1.60 V
+   * - Fast corner (FAST_LIB_FILES)
+     - ``sky130_fd_sc_hd__ff_n40C_1v95.lib``, ff at 1.95 V and -40 C, the faster of the two ff files at 1.95 V and so the hold corner
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+   * - Die and core
+     - 50 by 50 um, core 40 by 40 um, wide enough for the power straps
+   * - Clock
+     - 23.364 ns on ``clk``, propagated after the clock tree
+   * - Derate
+     - 0.95 early and 1.05 late, on cells and nets
+   * - Outputs
+     - 20 fF each, settled within half a period of the launching edge (the rising edge, or the falling edge for ``run``)
+   * - Inputs
+     - driven by ``buf_2``
+   * - ``rst_n``
+     - false path, because every register but the synchroniser's first stage has its reset value at D when reset is released
+   * - Threads
+     - NUM_CORES = 1
+
+``route_violations`` is the sum of the detailed router's DRC violations (its DRC report, checked against the router's own count), the nets with antenna violations after routing, and the final report's max slew, max capacitance and max fanout violations. A report or count that is missing stops the bench with an error.
+
+The flow adds a clock tree and a buffer on every port, so its netlist differs from ``build/kerbp_encoder.v``, which the SPICE benches use. Both corners read the one SPEF that the flow extracts with the platform's OpenRCX rules. The ``conb_1`` tie cell is padded by one site on each side at every legalisation, because some neighbours break the rule npc.2 in the GDS.
+
+Encoder results
+---------------
+
+The figures below come from ``signoff sim signoff/kerbp.toml encoder_sim --corner tt`` and ``signoff sim signoff/kerbp.toml encoder_flow --corner tt`` on 2026-12-23.
+
+.. list-table:: Encoder logic bench
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - RTL
+     - Netlist
+     - Printed
+   * - compares
+     -
+     - 583
+     - 583
+     -
+   * - failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - unknown_outputs
+     - 0
+     - 0
+     - 0
+     - 0
+   * - failures with the planted fault
+     - above 0
+     - 498
+     - 498
+     - 996
+
+.. list-table:: Encoder place and route
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+     - Slow corner
+     - Fast corner
+   * - setup slack (ns)
+     -
+     - 9.096 (``gb`` output)
+     - 10.923 (``ga`` output)
+   * - hold slack (ns)
+     -
+     - 0.695
+     - 0.207 (``sync[0]`` to ``sync[1]``)
+   * - slack_ns
+     - at least 0
+     - 0.207
+     -
+   * - route_violations
+     - 0
+     - 0
+     -
+
+The worst slack is hold at the fast corner, between the two synchroniser stages. Setup is set by the output budget of half a period, not by paths inside the block. ``encoder_sim`` takes about 1 s, and ``encoder_flow`` 73 s of wall time and 75 s of CPU on one core.
+
 Results
 -------
 
