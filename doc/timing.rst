@@ -316,7 +316,7 @@ The figures below come from ``signoff sim signoff/kerbp.toml encoder_sim --corne
      - 0
      -
 
-The worst slack is hold at the fast corner, between the two synchroniser stages. Setup is set by the output budget of half a period, not by paths inside the block. ``encoder_sim`` takes about 1 s, and ``encoder_flow`` 73 s of wall time and 75 s of CPU on one core.
+The worst slack is hold at the fast corner, between the two synchroniser stages. Setup is set by the output budget of half a period, not by paths inside the block. ``encoder_sim`` takes about 1 s, and ``encoder_flow`` about 75 s of wall time and as much CPU time on one core.
 
 Results
 -------
