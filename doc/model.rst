@@ -42,11 +42,16 @@ Noise
 -----
 
 Every sampling of a Cs adds kT/C noise, 2kT/Cs differential, at the corner's
-temperature. Every transfer adds the amplifier's output noise, the rms of
-``.noise`` over its band with the transfer switches in place. ngspice has no
-periodic noise analysis, so this is an estimate from a small-signal analysis
-of the transfer phase, not a noise figure of the clocked circuit. The draws
-come from the standard's ``$dist_normal`` with a fixed seed a record.
+temperature. Every transfer adds the amplifier's output noise n, the rms of
+``.noise`` over its band with the transfer switches in place, to the output
+that RES2 or the comparator samples. When the storage switches open, beta n
+of it sits on the summing node (beta = T/A, the feedback factor), so the
+storage pair keeps (1 - beta) n. That part enters the resonator's state like
+an input sample and is not shaped by the loop. ngspice has no periodic noise
+analysis, so the amplifier's figure is an estimate from a small-signal
+analysis of the transfer phase, not a noise figure of the clocked circuit.
+The draws come from a xorshift generator with Box-Muller in the model itself,
+seeded for each record, so Icarus and Verilator give the same decisions.
 
 Parameters
 ----------

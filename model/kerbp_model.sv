@@ -139,7 +139,7 @@ module kerbp_model #(
 
     always @(posedge clk or negedge rst_n) begin : loop
         bit here, there;
-        real t, target;
+        real t, target, amplifier;
         if (!rst_n) begin
             state = {32'h9e3779b9, seed};
             spare_ready = 1'b0;
@@ -165,14 +165,19 @@ module kerbp_model #(
             // first resonator: this path transfers its input sample against its decision
             target = transfer(held1[here], feedback[here] - sampled1[here], cs1(here),
                               here ? CH1B : CH1A, GAIN1, LOOP1);
-            out1 = settle(out1, target, UNITY1, SLEW1) + noise(NOISE1);
-            held1[here] = out1;
+            // The amplifier's noise sits on the output, and beta of it on the
+            // summing node when the storage switches open, so the storage
+            // pair keeps (1 - beta) of it; beta = T / A.
+            amplifier = noise(NOISE1);
+            out1 = settle(out1, target, UNITY1, SLEW1) + amplifier;
+            held1[here] = out1 - LOOP1 / GAIN1 * amplifier;
 
             // second resonator: the other path transfers what it sampled of the first
             target = transfer(held2[there], sampled2[there] + feedback[there], there ? CS2B : CS2A,
                               there ? CH2B : CH2A, GAIN2, LOOP2);
-            out2 = settle(out2, target, UNITY2, SLEW2) + noise(NOISE2);
-            held2[there] = out2;
+            amplifier = noise(NOISE2);
+            out2 = settle(out2, target, UNITY2, SLEW2) + amplifier;
+            held2[there] = out2 - LOOP2 / GAIN2 * amplifier;
 
             // the other path's comparator decides at the end of the slot
             feedback[there] = (out2 + (there ? OFFSET_B : OFFSET_A) >= 0.0) ? VREF : -VREF;
