@@ -2,10 +2,14 @@
 
 import os
 import sys
-import time
 from pathlib import Path
 
 import blocksim
+
+
+def cpu_seconds():
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
 
 
 def run_folder(bench):
@@ -22,10 +26,10 @@ def model_parameters(folder, say):
     mismatch draw (none in a run without samples). RES2 keeps its nominal
     capacitors and the comparators no offset."""
     temp = float(os.environ["SIGNOFF_TEMP"])
-    started = time.process_time()
+    started = cpu_seconds()
     amplifiers = blocksim.ota(folder / "ota")
     paths = blocksim.paths(folder / "paths")
-    say(f"block simulations done in {time.process_time() - started:.1f} s of own CPU")
+    say(f"block simulations done in {cpu_seconds() - started:.1f} s of CPU")
     values = {"TEMP_K": temp + 273.15}
     for number, name in ((1, "ota1"), (2, "ota2")):
         figures = amplifiers[name]

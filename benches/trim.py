@@ -54,6 +54,7 @@ def main():
     print(f"tester_ms = {1e3 * trim.tester_seconds(result.records):.3f}")
     for name in ("mismatch_trim_lsb", "skew_ps", "delay_diff_ps", "cs_ratio_pct", "trim_lsb_ps"):
         print(f"{name} = {paths[name]:.4f}")
+    print(f"predicted_image_dbc = {paths['image_before_dbc']:.2f}")
     usage = os.times()
     print(f"cpu_minutes = {(usage.user + usage.system + usage.children_user + usage.children_system) / 60:.2f}")
 
