@@ -800,17 +800,32 @@ def step_slew(data, number):
     """Differential slope of one OTA from 30 to 70% of each transfer step, and the steps.
 
     The OTA slews there: at tt a step of 1.3 V in place of 1.06 V raises the
-    rising slope by 1.5% (OTA1) and 2.3% (OTA2).
+    rising slope by 1.5% (OTA1) and 2.3% (OTA2). A slow OTA may not finish
+    its step in the window, and its slope is still its slew. An OTA whose
+    output does not follow the steps (less than 0.2 of the drive, or both
+    the same way) gets the most it moved over the window as its slew rate,
+    so that the model shows what such an OTA does to the loop. A step larger
+    than the drive means a wrong deck and stops the run.
     """
     t = data["time"]
     y = data[f"v(outp{number})"] - data[f"v(outn{number})"]
-    slopes = {}
+    windows = list(zip(STEP_AT, (*STEP_AT[1:], STEP_STOP)))
     steps = []
-    for start, end in zip(STEP_AT, (*STEP_AT[1:], STEP_STOP)):
+    for start, end in windows:
         before = record.sample(t, y, [start - 0.1e-9])[0]
         after = record.sample(t, y, [end - 0.1e-9])[0]
-        change = after - before
-        steps.append(change)
+        steps.append((before, after - before))
+    changes = [change for _, change in steps]
+    for change in changes:
+        if abs(change) > 1.2 * STEP_V:
+            raise SimulationError(f"OTA{number}: a transfer step moved the output by {change:.3f} V, "
+                                  f"more than {1.2 * STEP_V:.2f} V")
+    if min(map(abs, changes)) < 0.2 * STEP_V or changes[0] * changes[1] > 0:
+        rate = max(map(abs, changes)) / (STEP_AT[1] - STEP_AT[0])
+        return {"rise": rate, "fall": rate}, changes
+
+    slopes = {}
+    for (start, end), (before, change) in zip(windows, steps):
         times = []
         for fraction in (0.3, 0.7):
             crossing = record.crossings(t, y, before + fraction * change, rising=change > 0)
@@ -819,15 +834,7 @@ def step_slew(data, number):
                 raise SimulationError(f"OTA{number}: the step from {start * 1e9:.0f} ns never reaches {fraction:.0%}")
             times.append(crossing[0])
         slopes["rise" if change > 0 else "fall"] = 0.4 * abs(change) / (times[1] - times[0])
-    if set(slopes) != {"rise", "fall"}:
-        raise SimulationError(f"OTA{number}: the two steps went the same way {steps}")
-    # A slow OTA may not finish its step in the window, and its slope is
-    # still its slew; a step larger than the drive means a wrong deck.
-    for change in steps:
-        if not 0.2 * STEP_V < abs(change) < 1.2 * STEP_V:
-            raise SimulationError(f"OTA{number}: a transfer step moved the output by {change:.3f} V, "
-                                  f"not between {0.2 * STEP_V:.2f} and {1.2 * STEP_V:.2f} V")
-    return slopes, steps
+    return slopes, changes
 
 
 def ota(folder):

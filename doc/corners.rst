@@ -191,14 +191,18 @@ prints path B against path A at 10.76 MHz:
    * - offset_a_mv, offset_b_mv
      - each comparator's input offset, from a search on two instances
 
-In CI it runs six samples at ss_cold and ff_hot for the rows
-``res1_trim_reach``, ``res1_trim_span``, ``comparator_offset_a`` and
-``comparator_offset_b``, and the stretch row ``res1_image_before``. The
+No row of CI reads this bench. Its path figures come from the same
+measurements (``benches/blocksim.py``, whose netlist reading, tracking and
+sharing runs ``res1_paths`` imports), with the sampling instants taken from a
+shorter run of the phase blocks on their design loads, in the ``trim``
+bench, on that bench's own 40 draws at each corner, where the rows
+``res1_trim_reach`` and ``res1_trim_span`` and the stretch row
+``res1_image_before`` read them. The comparator's offset is held on each of
+100 draws at every corner by the ``comparator_offset`` bench, in the rows
+``comparator_offset_each`` and ``comparator_offset_spread``. The
 ``phasegen`` bench's row ``sampling_skew_spread`` holds the spread of the
-fall of ``samp`` alone on ten samples at ss_cold and ff_hot, and the
-``comparator_offset`` bench's row ``comparator_offset_spread`` the spread of
-the comparator's offset on 100 draws at each corner. ``make mismatch`` runs
-100 samples of ``res1_paths`` at each corner.
+fall of ``samp`` alone on ten samples at ss_cold and ff_hot. ``make
+mismatch`` runs 100 samples of ``res1_paths`` at each corner.
 
 ``make mismatch`` ran 100 samples at each corner (seeds 1 to 100 of ``signoff
 sim``) on commit 0fd4706, on 2026-12-23, with the drawn array's extraction.
@@ -362,11 +366,11 @@ with 4.8 sigma at the shorter end (code 1111b at ss_cold), and every
 sample lies inside it, the largest at 3.58 steps from mid-code. The
 span is off-centre by one step, because codes 0000b and 1111b reach -8 and
 +7 steps. The row ``res1_trim_span`` holds the mean and 3 sigma in steps
-inside that range in CI, on six samples at ss_cold and ff_hot.
+inside that range in CI, on the trim bench's 40 draws at each corner.
 
 The image at 10.64 MHz that the mismatch predicts before trim has a median
 of -86.8 dBc at tt, -81.3 dBc at ss_cold and -93.8 dBc at ff_hot, and
 its worst sample reads -73.8, -70.2 and -80.2 dBc. This is the linear
-figure of the two paths alone, not the modulator's output spectrum. The trim
-procedure and the image after trim on 40 seeds come with the model in the
-next stage.
+figure of the two paths alone, not the modulator's output spectrum. The
+image that the model reads before and after trim on 40 seeds at each corner
+is in the datasheet.

@@ -301,3 +301,39 @@ Capacitor array: storage plates coupled to the trim and sampling nets
   -0.2011 and DAC coefficients of 0.1208 to 0.1210 V over the four slot
   classes (``signoff sim signoff/kerbp.toml modulator --corner ff_hot``, then
   ``benches/path_fit.py``, 2026-12-23).
+
+Model, trim and measurements
+----------------------------
+
+Amplifier noise put on the resonator's state in full
+  Found by working the charge on the storage pair through the model's
+  equations, before the model had its simulated parameters: the first cut
+  added the amplifier's whole output noise to the stored sample, which
+  enters the loop like an input sample divided by g1. Cause: the storage pair holds the output less the summing node, and beta
+  of the output noise sits on the summing node. Fix: the stored sample keeps
+  (1 - beta) of it, and the sample that RES2 and the comparator take keeps
+  all of it (doc/model.rst).
+
+Model crash in Icarus Verilog
+  Seen: vvp stopped with a segmentation fault in the first model run. Cause:
+  Icarus 13 crashes on a call of a real function inside the conditional
+  operator. Fix: no such call in the model; noted beside the noise function.
+
+A tone's leakage read as noise in long records
+  Seen: ``kerbp.spectrum.sndr_db`` read 33 to 49 dB on 65536-sample records
+  of the ideal loop, where the channel SNDR is about 76 dB. Cause: its Hann
+  window and its two bins a side let a tone that is not on a bin leak into
+  the band. It is meant for coherent records and is left so. Fix: every long
+  record is measured by ``kerbp.decimate`` (Kaiser window, seven bins a side).
+
+Slope of a slow amplifier read as a broken deck
+  Seen: with OTA1 at a fifth of its current (the planted fault
+  ``ota1_reference_wide``), the block simulation stopped at every corner,
+  because the step had covered 0.6 V of its 1.06 V in the 20 ns window at
+  tt, and at ss_cold the output hardly moved (-0.05 V). A stopped bench gives
+  no figure, so signoff took the fault as an error, not as a failed row.
+  Cause: the check on the step's size held the amplifier to finishing it.
+  Fix: an unfinished step keeps its slope as the slew rate, an amplifier
+  that does not follow the step gets the most it moved over the window, and
+  only a step larger than the drive stops the run. With the fault, the model
+  then reads a peak SNDR of 62.3 dB at tt and 51.2 dB at ss_cold.

@@ -62,9 +62,16 @@ def test_step_slew_takes_each_direction():
     assert moved == pytest.approx([1.06, -1.06], abs=1e-6)
 
 
-def test_step_too_small_fails():
-    with pytest.raises(blocksim.SimulationError, match="not between"):
-        blocksim.step_slew(steps(2.5e8, 2e8, size=0.1), 1)
+def test_step_that_is_not_followed_gives_its_movement():
+    slopes, moved = blocksim.step_slew(steps(2.5e8, 2e8, size=0.1), 1)
+    rate = max(map(abs, moved)) / (blocksim.STEP_AT[1] - blocksim.STEP_AT[0])
+    assert slopes == {"rise": pytest.approx(rate), "fall": pytest.approx(rate)}
+    assert rate < 0.2 * blocksim.STEP_V / 20e-9
+
+
+def test_step_larger_than_the_drive_fails():
+    with pytest.raises(blocksim.SimulationError, match="more than"):
+        blocksim.step_slew(steps(2.5e8, 2e8, size=1.4), 1)
 
 
 def test_unfinished_step_keeps_its_slope():
