@@ -73,8 +73,8 @@ Operation
 
 Hold RST_N low while the supplies, IBIAS and the references come up. Reset
 clears both resonators and lets the bias and the amplifiers' common-mode loops
-settle, which takes at most 748 ns from the supply ramp (``startup``: @@ ns
-at ss_cold, schematic). The encoder starts the phases at the first slot
+settle, which takes at most 748 ns from the supply ramp (``startup``: 630.8 ns
+at ss_cold, extracted array). The encoder starts the phases at the first slot
 boundary after RST_N rises, and the loop starts from zero state. Discard the
 first 32 output samples after the release.
 
@@ -109,7 +109,7 @@ Electrical characteristics
 --------------------------
 
 Limits are the specification's. Each value is the worst over the corners and
-temperatures that its row names, from @@RUN@@.
+temperatures that its row names, from the CI run of commit 3edf5d1 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -122,58 +122,58 @@ temperatures that its row names, from @@RUN@@.
      - Source
    * - Peak SNDR in the 200 kHz channel
      - at least 66 dB (74 dB stretch)
-     - @@
-     - @@
+     - 71.85 dB
+     - ss_cold
      - model
    * - Dynamic range
      -
-     - @@
-     - @@
+     - 73.4 dB
+     - ff_hot
      - model
    * - Tone at 10.867 MHz, -6 dBFS, against the STF
      - within 1 dB
-     - @@
-     - @@
+     - -0.27 dB
+     - ss_cold
      - extracted array
    * - Model against transistors on that tone
      - within 1 dB
-     - @@
-     - @@
+     - -0.44 dB
+     - ff_hot
      - model and extracted array
    * - Image at 10.64 MHz before trim, 40 seeds a corner
      - reported
-     - @@
-     - @@
+     - -72.4 dBc
+     - ss_cold
      - model with transistor mismatch
    * - Image at 10.64 MHz after trim, 40 seeds a corner
      - at most -60 dBc (-70 dBc stretch)
-     - @@
-     - @@
+     - -78.6 dBc
+     - ff_hot
      - model with transistor mismatch
    * - Power from every supply and reference
      - at most 15 mW at tt
-     - @@
+     - 4.47 mW
      - tt
      - extracted array
    * - Amplifier DC gain with its resonator load
      - at least 75 dB
-     - @@
-     - @@
+     - 84.3 dB
+     - ss_cold, 85 C
      - schematic
    * - Resonator settling to 0.1% from the phase edge
      - at most 18 ns
-     - @@
-     - @@
+     - 17.02 ns
+     - ss_cold, 85 C (RES1)
      - extracted array (RES1), schematic (RES2)
    * - Resonator outputs inside the 60 dB-gain swing
      - margin at least 0 mV
-     - @@
-     - @@
+     - 275.6 mV
+     - ff_hot
      - extracted array
    * - Start-up from the supply ramp
      - at most 748 ns
-     - @@
-     - @@
+     - 630.8 ns
+     - ss_cold
      - extracted array
 
 The amplifiers' noise in the model is an estimate from
@@ -187,18 +187,18 @@ Curves
 .. image:: kerbp_sndr.png
 
 SNDR against input level at 10.76 MHz, 65536 samples a point, in the 200 kHz
-channel (model, @@RUN@@).
+channel (model, the CI run of commit 3edf5d1 on 2026-12-23).
 
 .. image:: kerbp_spectrum.png
 
 Output spectrum. Left: the model at -6 dBFS, decimated to the channel. Right:
 the 256-sample tone record of the transistors and of the model on the same
-stimulus at tt (@@RUN@@).
+stimulus at tt (the CI run of commit 3edf5d1 on 2026-12-23).
 
 .. image:: kerbp_trim.png
 
 Image at 10.64 MHz before (open) and after (filled) trim, 40 mismatch seeds
-at each corner (model with each seed's transistor mismatch, @@RUN@@).
+at each corner (model with each seed's transistor mismatch, the CI run of commit 3edf5d1 on 2026-12-23).
 
 Trim procedure
 --------------
@@ -226,9 +226,9 @@ tester and store the code in the SoC; ``kerbp/trim.py`` is the procedure.
 A search takes 5 or 6 records, 31 to 37 ms of tester time at 42.8 MHz. It
 stops with an error on a record of the wrong length, a tone more than 3 dB
 from -6 dBFS, or a trim that moves the image by less than 2e-4 from end to
-end. One step moves path B by 0.19% of Cs1 (@@ fF at tt, extracted array),
+end. One step moves path B by 0.19% of Cs1 (0.96 fF at tt, extracted array),
 about 2.5 ps of sampling delay or -82 dBc of image at 10.76 MHz. The 16 codes
-reach @@ sigma of the path mismatch at both ends at the worst corner
+reach 4.8 sigma or more of the path mismatch at both ends at every corner
 (``make mismatch``, 100 transistor samples a corner, doc/corners.rst).
 
 The procedure is checked with known answers in ``tests/test_trim.py`` (the

@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic an
      - high
      - Input and DAC share Cs, so a Cs1 ratio error moves a path's gain by only 0.088 of itself at 10.76 MHz. An image budget built on "image = delta/2" promises a trim that the circuit does not have, and the literal in-phase image barely moves over the trim range.
      - The image comes from sampling skew and per-path tracking time constants, which act on the input alone. Path B's Cs1 trim cancels the image along its own direction, which the trim procedure measures from the images at codes 0000b and 1111b. Input and DAC stay on one Cs per path in the model.
-     - Stage three: the trim known-answer test with injected mismatch of 2.5 sigma, the trim bench over 40 seeds, and a RES1 run that compares per-path gain and delay with the model. ``kerbp.spectrum.image_ratio`` already separates a gain image from a skew image (``tests/test_spectrum.py``).
+     - The trim known-answer tests on the loop equations (``tests/test_trim.py``) and on the model (``tests/test_trim_model.py``): path B late by 2.5 and 5.5 trim steps ends on the best code, 10 steps beyond either end on that end code, and the planted searches fail. The ``trim`` bench, whose every draw takes its per-path capacitors, sampling instants and tracking time constants from its own transistor simulations of RES1 and the phase blocks (``benches/blocksim.py``) and runs the search on the model: in the CI run of commit 3edf5d1 the image after trim is -78.6 dBc at its worst over 120 draws, against -72.4 dBc before.
    * - R2
      - high
      - One shared X can change only inside the non-overlap gap, and the divider flip-flop's clock-to-Q puts its edge inside p2, so a storage pair is reversed at the end of its own transfer.
      - Two orientation copies: x1/ix1 gates the p1 storage switches and toggles in the middle of p2, x2/ix2 gates the p2 storage switches and toggles in the middle of p1.
-     - The ``phasegen`` bench at every corner (storage phases against their pairs, gaps open). The encoder's self-checking bench comes in stage three.
+     - The ``phasegen`` bench at every corner (storage phases against their pairs, gaps open). The encoder's self-checking bench (``encoder_sim``) checks the x1/x2 sequence against a reference model on the RTL and the gate netlist, 0 failures in the CI run of commit 3edf5d1.
    * - R3
      - high
      - The summing nodes have no DC path, so their common mode settles only by charge sharing, about 1.4 us for a 0.2 V offset, and the start-up row fails.
@@ -46,12 +46,12 @@ The plan was reviewed before any circuit was drawn, by reading and arithmetic an
      - medium
      - A skew of 5 ps with sigma 3 ps puts 4 of 40 seeds beyond 9 ps, and the image row also passes with a broken search.
      - Skew at most 2 ps systematic with sigma at most 1.5 ps, tracking time constants matched to sigma 3 ps. The known-answer trim test is what a trim fault must fail.
-     - The ``phasegen`` bench's systematic skew figure now; the phase generator Monte Carlo and the trim known-answer test in stages two and three.
+     - The ``phasegen`` bench's systematic skew; the phase generator's spread in ``make mismatch`` (doc/corners.rst), above 1.5 ps at tt and ss_cold; the trim known-answer tests and their planted faults (``tests/test_trim.py``, ``tests/test_trim_model.py``); the ``trim`` bench's 40 draws a corner in the CI run of commit 3edf5d1.
    * - R8
      - low
      - OTA noise adds 1.3 to 2 dB to kT/C, and the ideal loop's SQNR is about 73 dB at -6 dBFS and 75 to 79 dB at its peak, which leaves about 1.5 dB for the 74 dB stretch.
      - The noise budget states the SQNR and allows 2 dB for OTA noise.
-     - Stage three: the model's noise from .noise and the ``peak_sndr`` rows.
+     - The model takes each amplifier's noise from ``.noise`` and kT/C from the drawn capacitors (doc/model.rst). In the CI run of commit 3edf5d1 the peak SNDR is 71.9 to 72.9 dB over the corners, above the 66 dB row and below the 74 dB stretch, which stays printed as missed.
    * - R9
      - low
      - A trim built from small MIM units shrinks to about 2.6 sigma at the cap-low corner, and tau of 1.8 ns gives 12.4 ns, not 12 ns, for 0.1%.
@@ -179,12 +179,12 @@ were not simulated in that review.
      - medium
      - The plate and the shared node float together between the fall of ``samp`` and the opening of the early gate, which then takes the node's share of the charge. The effective instant moves by 0.20 to 0.26 of the early edge's own move, so the early edges' 10 ps sigma at ss, 1.62 V, -40 C still gives about 2.5 ps of skew, not the 0.8 ps of ``samp`` alone.
      - Measured in the circuit and carried into the figures. ``res1_paths`` finds the share on every draw from two ac runs (plate against bottom plate with the early gate on and off, the shared gate off) and weights the two edges with it. The share is 0.26 at ss_cold and 0.24 at ff_hot. The residual skew sigma stays above the plan's 1.5 ps at ss_cold, and the trim span is sized on it. Smaller early gates would cut the share but raise the tracking mismatch, which they set.
-     - ``res1_paths`` (``skew_ps``, ``samp_skew_ps``, ``early_skew_ps``, ``share_a``, ``share_b``), six samples at ss_cold and ff_hot in CI and 100 at each corner by ``make mismatch`` (doc/corners.rst).
+     - ``res1_paths`` (``skew_ps``, ``samp_skew_ps``, ``early_skew_ps``, ``share_a``, ``share_b``), 100 at each corner by ``make mismatch`` (doc/corners.rst). In CI the ``trim`` bench measures the same figures on 40 draws at each corner.
    * - U2
      - medium
      - With VCMI at 0.6 V, at ss, 1.62 V and -40 C, the plate charge depends on the input level and on the early edge (a gain change of 2.5e-3 per 100 ps, a cubic term 100 times the old one).
      - VCMI is 0.95 to 1.02 V in this design, where the same review found the effect 6 to 40 times smaller and the cubic term no worse than with the early gates to VCMI.
-     - ``modulator`` at ss_cold (``stf_tone``, ``swing``). The model's per-path gain terms come with the model in stage three.
+     - ``modulator`` at ss_cold (``stf_tone``, ``swing``). The model does not hold this charge (doc/model.rst).
    * - U3
      - low
      - More common-mode charge lands on the Cs plates and moves OTA1's input common mode (31 to 45 mV more at VCMI 0.6 V, 3 to 23 mV at 1.0 V).
@@ -194,7 +194,7 @@ were not simulated in that review.
      - medium
      - A step of 3.3 to 3.8 ps makes an injected mismatch of 2.5 sigma only 1.6 to 2.3 LSB, so a search stuck at mid-code passes "within 1 LSB of the best".
      - The trim known-answer tests inject mismatch in steps (about 2.5, 5.5 and both end codes), require the best code, and a planted search that holds mid-code must fail them.
-     - The trim known-answer tests on the behavioural loop (``tests/test_trim.py``): path B late by about 2.5 and 5.5 steps either way ends on the best code, and 10 steps beyond either end ends on that end code. The planted searches that hold mid-code or decide on the opposite sign (``tests/faults/``) fail all six cases.
+     - The trim known-answer tests on the behavioural loop (``tests/test_trim.py``): path B late by about 2.5 and 5.5 steps either way ends on the best code, and 10 steps beyond either end ends on that end code. The planted searches that hold mid-code or decide on the opposite sign (``tests/faults/``) fail all six cases. The same cases on the model (``tests/test_trim_model.py``, path B late by 2.5 and -5.5 steps and 10 steps beyond each end) end on the best code and the end codes.
    * - U5
      - low
      - The reason given for the larger step did not follow from the plan's own conversion, by which the four-unit divider already spanned -15 to +13 ps.

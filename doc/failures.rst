@@ -337,3 +337,26 @@ Slope of a slow amplifier read as a broken deck
   that does not follow the step gets the most it moved over the window, and
   only a step larger than the drive stops the run. With the fault, the model
   then reads a peak SNDR of 62.3 dB at tt and 51.2 dB at ss_cold.
+
+Open
+----
+
+Storage load of the amplifier bench
+  Found while the block simulations were written: ``benches/ota_ac.sp``
+  places storage capacitors of 1.30 pF (RES1) and 1.04 pF (RES2) a side, where
+  the drawn array has 2.56 pF at tt and the RES2 schematic 2.0 pF. With them
+  doubled at tt, the loop gain rose by 29% (OTA1) and 33% (OTA2), the slew
+  rate fell by 23% and 29%, the output noise by 16% and 21%, and the phase
+  margin by up to 1.5 deg. The rows ``ota_gain`` to ``booster_stability`` and
+  the model's amplifier parameters therefore come from a lighter load than
+  the design's. Not corrected yet; listed in ``signoff/pending``. By the
+  model, a slew rate of 60 V/us in place of about 220 V/us leaves the peak
+  SNDR within a dB.
+
+Sharing runs after the transient in ``res1_paths``
+  Found the same way: the sharing ac runs of ``res1_paths`` take their
+  operating point after the transient, where it can settle elsewhere. At
+  reltol 1e-5 with a 2 ps bound, share_a moved from 0.3862 to 0.3746 and
+  skew_ps by 0.49 ps on seed 1 at tt. The block simulations of the trim bench
+  take a fresh operating point. Not corrected yet; listed in
+  ``signoff/pending``.

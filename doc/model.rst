@@ -89,9 +89,10 @@ corner and on the same mismatch draw (``benches/blocksim.py``):
      - the corner
 
 RES2's capacitors stay at their drawn ratio, 0.25, because its path mismatch
-reaches the output through RES1's gain and the loop. The comparators have
-no offset in the model: the loop shapes an offset like the quantisation
-error, and ``comparator_offset`` holds it within 20 mV. Switch charge
+reaches the output through RES1's gain and the loop. The benches run the
+comparators without offset (OFFSET_A and OFFSET_B are 0). By the loop
+equations a 20 mV offset costs about 2.4 dB of in-band SNDR, and
+``comparator_offset`` holds every draw within 20 mV. Switch charge
 injection, the input-dependent charge of U2 in the design review, clock
 jitter and the comparators' metastability are not modelled.
 

@@ -9,14 +9,20 @@ own 1-bit comparator and DAC. Path B's first sampling capacitors carry a 4-bit
 trim of the A to B path mismatch. The macro runs from 1.8 V (1.62 to 1.98 V,
 -40 to 85 C).
 
-This is the second stage. Every block is a transistor circuit, the corners
-and their crossings are closed, and the first resonator's unit capacitor array
-(`kerbp_res1_caps`) is drawn by a gdstk script, clean in Magic DRC and netgen
-LVS, and extracted. Every bench that holds the first resonator simulates that
-extraction. Path A against path B is measured on 100 mismatch samples at each
-corner, and the trim reaches 4.8 sigma or more of it at both ends
-(doc/corners.rst). The model, the trim procedure, the encoder's flow and the
-datasheet come in the next stage (see `signoff/pending`).
+This is the third stage: the whole specification is built. Every block is a
+transistor circuit, the corners and their crossings are closed, and the first
+resonator's unit capacitor array (`kerbp_res1_caps`) is drawn by a gdstk
+script, clean in Magic DRC and netgen LVS, and extracted. A real-number
+SystemVerilog model of the loop (`model/`) takes its parameters from
+transistor block simulations at each corner and gives the peak SNDR and the
+trim. The tester's trim procedure (`kerbp/trim.py`), the decimation and
+spectra (`kerbp/decimate.py`), the encoder's self-checking bench and its
+stock OpenROAD flow, and the datasheet (doc/datasheet.rst) are in.
+`signoff/pending` holds no row of the specification. It lists two faults
+found in benches that are not corrected yet: `ota_ac` loads each OTA with
+about half the design's storage capacitance, which the OTA rows and the
+model's amplifier parameters inherit, and `res1_paths` takes its sharing
+runs after its transient (doc/failures.rst).
 
 Every figure below says where it comes from: the **model**, the
 **schematic** (hand-written SPICE transistors with junction areas and
@@ -48,7 +54,7 @@ CLKOUT, in the middle of the odd slot, and the output stream is A then B.
 ## Results
 
 Each value is the worst over the corners, temperatures and samples that its
-row names, from the CI run of commit a046f5c on 2026-12-23 (`bash .ci/run`
+row names, from the CI run of commit 3edf5d1 on 2026-12-23 (`bash .ci/run`
 on a clean clone, which runs `signoff run` on both configurations). A
 single bench at one corner is run with `signoff sim signoff/kerbp.toml BENCH
 --corner C`. "Extracted array" means schematic transistors with the first
@@ -68,10 +74,14 @@ resonator's drawn capacitor array as extracted.
 | power | <= 15 mW | 4.47 mW | tt | extracted array |
 | startup | <= 748 ns | 630.8 ns | ss_cold | extracted array |
 | trim_centred | within ±0.5 LSB | 0 LSB | all three | extracted array alone |
-| peak_sndr | >= 66 dB | not measured | | model (not built) |
-| agreement | within ±1 dB | not measured | | model (not built) |
-| image_after_trim | <= -60 dBc | not measured | | model (not built) |
-| logic_bench, logic_reset, logic_route, logic_slack | 0 / 0 / 0 / >= 0 ns | not measured | | encoder benches (not built) |
+| peak_sndr | >= 66 dB | 71.85 dB | ss_cold | model |
+| peak_sndr_stretch | >= 74 dB | 71.85 dB, missed | ss_cold | model |
+| agreement | within ±1 dB | -0.44 dB | ff_hot | model against extracted array |
+| image_before_trim (40 seeds a corner) | reported | -72.41 dBc | ss_cold | model, transistor mismatch |
+| image_after_trim (40 seeds a corner) | <= -60 dBc | -78.63 dBc | ff_hot | model, transistor mismatch |
+| image_after_trim_stretch | <= -70 dBc | -78.63 dBc | ff_hot | model, transistor mismatch |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | | Icarus, RTL and gate netlist |
+| logic_route, logic_slack | 0, >= 0 ns | 0, 0.207 ns | slow and fast Liberty | stock OpenROAD flow |
 
 Rows of the project's own:
 
@@ -88,10 +98,11 @@ Rows of the project's own:
 | summing_side_first | >= 0.05 ns | 0.268 ns | ff_hot | schematic |
 | cmclk_match | <= 5 ps | 0.1 ps | ff_hot | schematic |
 | comparator_decision | <= 1 ns | 0.615 ns | ss_cold | schematic |
-| comparator_offset_a, comparator_offset_b | ±20 mV, 6 samples | 5.97 mV, 6.44 mV | ss_cold | schematic, mismatch |
-| comparator_offset_spread (mean and 3 sigma, 100 samples) | ±20 mV | 11.55 mV | tt | schematic, mismatch |
-| res1_trim_reach | -8 to +7 LSB, 6 samples | -1.60 LSB | ss_cold | extracted array, mismatch |
-| res1_trim_span (mean and 3 sigma, 6 samples) | -8 to +7 LSB | -2.99 to +2.14 LSB | ss_cold | extracted array, mismatch |
+| comparator_offset_each (every one of 100 draws a corner) | ±20 mV | -9.26 mV | ff_hot | schematic, mismatch |
+| comparator_offset_spread (mean and 3 sigma, 100 draws a corner) | ±20 mV | 11.55 mV | tt | schematic, mismatch |
+| res1_trim_reach (every one of 40 draws a corner) | -8 to +7 LSB | +3.33 LSB | ss_cold | extracted array, mismatch |
+| res1_trim_span (mean and 3 sigma, 40 draws a corner) | -8 to +7 LSB | -3.17 to +3.62 LSB | ss_cold | extracted array, mismatch |
+| res1_image_before (predicted from the path mismatch, 40 draws a corner) | reported | -70.83 dBc | ss_cold | extracted array, mismatch |
 
 The modulator record reads the 10.867 MHz tone at -0.10 dB (tt), -0.27 dB
 (ss_cold) and -0.09 dB (ff_hot) from the design's linear STF, where the ideal
@@ -106,7 +117,7 @@ input and DAC gain at tt and ff_hot. At ss_cold, where the fit leaves 0.8 mV
 rms against 0.2 to 0.3 mV, they spread by 0.4% in pole and 1.9% in input gain,
 and the spread does not follow the path. The row `tone_side` (at most -20 dBc)
 therefore only guards the output pairing, and the path mismatch is measured by
-`res1_paths`.
+the block simulations of the `trim` bench and by `res1_paths`.
 
 Path A against path B, from the mismatch bench `res1_paths` and its Monte
 Carlo of 100 samples at each corner (doc/corners.rst, commit 0fd4706,
@@ -130,12 +141,21 @@ there is 0.971 fF at tt, 0.19% of Cs.
 
 On a fresh machine with the tools listed below, from the project's root:
 
-    python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && . .venv/bin/activate && make tone
+    python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && . .venv/bin/activate && make model
 
-sets up the Python package, builds the encoder netlist and the first
-resonator's capacitor array (GDS in `build/gds/`), and runs the modulator's
-transistor tone record at tt on the array's extraction, printing its figures
-(`tone_dbfs`, `stf_error_db`, `image_dbc`, `swing_margin_mv`, `power_mw`).
+sets up the Python package and runs the real-number model on its embedded
+typical parameters in Icarus Verilog, in about half a minute: the SNDR in the
+200 kHz channel at eleven input levels, the peak, the dynamic range and the
+-6 dBFS tone against the STF.
+
+    make tone
+
+builds the encoder netlist and the first resonator's capacitor array (GDS in
+`build/gds/`) and runs the modulator's transistor tone record at tt on the
+array's extraction, with the model on the same stimulus, printing its
+figures (`tone_dbfs`, `stf_error_db`, `image_dbc`, `swing_margin_mv`,
+`power_mw`, `model_tone_dbfs`, `agreement_db`). It takes about a quarter of
+an hour.
 
     make test
 
@@ -160,34 +180,32 @@ SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
 
 Other tools: ngspice 45, Magic, Netgen, KLayout, Yosys (with read_slang),
-Icarus Verilog, GNU make, Python 3.11 with gdstk (from the package index)
-and the SKY130 kit in `$PDK_ROOT`.
+Icarus Verilog, Verilator, OpenROAD with its stock flow scripts in
+`$FLOW_HOME`, GNU make and patch, Python 3.11 with numpy, matplotlib and
+gdstk (from the package index) and the SKY130 kit in `$PDK_ROOT`.
 
 ## CPU time
 
-From the CI run of commit a046f5c on a clean clone, 2026-12-23 on this
-machine (8 cores), one ngspice thread a run. The whole CI took 27.6 minutes,
-of which `signoff run signoff/kerbp.toml` took 19.4 minutes for its benches
-and `signoff run signoff/kerbp_res1_caps.toml` about 4 minutes, most of it
-the planted layout fault.
+From the CI run of commit 3edf5d1 on a clean clone, 2026-12-23 on this
+machine (8 cores), one ngspice thread a run. The whole CI took 35.0 minutes,
+within the 45-minute bound and over the 30-minute aim. `signoff run
+signoff/kerbp.toml` spent 24.3 minutes on its rows and 1.4 on its three
+planted faults, and `signoff run signoff/kerbp_res1_caps.toml` about 4
+minutes, most of it the planted layout fault.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| modulator (swing sweep and 288-sample record), CPU | 16.4 min | 17.5 min | 15.9 min |
-| res1_paths, one sample, CPU | | 2.4 to 2.9 min | 2.4 to 2.9 min |
-| comparator_offset, one sample, wall | 1.7 s | | |
-
-The comparator_offset figure comes from a separate run of its 100 tt samples
-on one core (`signoff sim signoff/kerbp.toml comparator_offset --corner tt
---samples 100 -j 1`, 2026-12-23, 167 s), not from the CI run.
+| modulator (swing sweep, 288-sample record, block simulations and model), CPU | 14.97 min | 14.89 min | 14.49 min |
+| model (block simulations and the sweep of eleven levels), CPU | 0.74 min | 0.81 min | 0.69 min |
+| trim, one draw (block simulations, Verilator build, 7 records), CPU | 0.69 to 0.96 min, 0.80 on average over the 120 draws | | |
+| encoder_flow, wall | about 75 s, once | | |
 
 The modulator record uses trapezoidal integration, which halved its CPU time
 against gear with smaller errors against a tight reference (design review,
-T5). The figures above come from a fully loaded machine. With fewer runs
-beside it the tt record took 12.2 and 13.2 CPU minutes (two `signoff sim`
-runs of 2026-12-22), inside its 15-minute budget, so the budget is met only
-on a machine that is not fully loaded. The configuration still doubles every
-time-out (`patience = 2`).
+T5). In this run the record and the model's block simulations together
+stayed just inside the record's 15-minute budget on a fully loaded machine,
+where the record alone took 15.9 to 17.5 CPU minutes in the CI run of
+a046f5c. The configuration still doubles every time-out (`patience = 2`).
 
 ## Layout of the project
 
@@ -197,13 +215,19 @@ time-out (`patience = 2`).
   benches.
 - `rtl/`: the encoder in SystemVerilog, its Yosys script, and the converter
   of the synthesised netlist to a SPICE subcircuit of kit cells.
-- `benches/`: ngspice decks, the command benches of the modulator and of
-  path A against path B, and the crossing and Monte Carlo scripts.
+- `model/`: the real-number model of the loop and its testbench.
+- `benches/`: ngspice decks, the command benches (modulator, path A against
+  path B, model, trim, encoder bench and flow), the block simulations that
+  give the model its parameters, and the crossing and Monte Carlo scripts.
+- `flow/`: the encoder's stock-flow configuration and constraints.
 - `kerbp/`: the measurement code (spectrum, STF, image, SNDR, record
-  capture, settling) and the behavioural 1-bit loop.
+  capture, settling, decimation), the trim procedure, the model's runner and
+  the behavioural 1-bit loop.
 - `tests/`: its tests, the inputs that the project writes in `tests/cases/`,
   and the planted faults in `tests/faults/`.
 - `layout/`: the gdstk script that draws `kerbp_res1_caps`.
 - `tables/`: the sizing sweeps and their recorded results.
-- `doc/`: the design notes (OTAs, resonators, timing, the drawn array,
-  corners and mismatch), the design review and the design failures.
+- `doc/`: the datasheet with its curves and their generator
+  (`doc/plots.py`), the design notes (OTAs, resonators, timing, the drawn
+  array, corners and mismatch, the model), the design review and the design
+  failures.
