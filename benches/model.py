@@ -2,7 +2,6 @@
 """kerbp model, SNDR against input level"""
 
 import csv
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from kerbp import model  # noqa: E402
-from parameters import model_parameters, run_folder  # noqa: E402
+from parameters import cpu_seconds, model_parameters, run_folder  # noqa: E402
 
 
 def say(text):
@@ -38,8 +37,7 @@ def main():
     print(f"peak_level_dbfs = {level:.1f}")
     print(f"sndr_m6dbfs_db = {dict(rows)[-6]:.2f}")
     print(f"dynamic_range_db = {dynamic_range:.2f}")
-    usage = os.times()
-    print(f"cpu_minutes = {(usage.user + usage.system + usage.children_user + usage.children_system) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 
 if __name__ == "__main__":

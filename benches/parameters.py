@@ -5,11 +5,7 @@ import sys
 from pathlib import Path
 
 import blocksim
-
-
-def cpu_seconds():
-    usage = os.times()
-    return usage.user + usage.system + usage.children_user + usage.children_system
+from blocksim import cpu_seconds
 
 
 def run_folder(bench):

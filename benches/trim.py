@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from kerbp import model, trim  # noqa: E402
-from parameters import model_parameters, run_folder  # noqa: E402
+from parameters import cpu_seconds, model_parameters, run_folder  # noqa: E402
 
 
 def say(text):
@@ -55,8 +55,7 @@ def main():
     for name in ("mismatch_trim_lsb", "skew_ps", "delay_diff_ps", "cs_ratio_pct", "trim_lsb_ps"):
         print(f"{name} = {paths[name]:.4f}")
     print(f"predicted_image_dbc = {paths['image_before_dbc']:.2f}")
-    usage = os.times()
-    print(f"cpu_minutes = {(usage.user + usage.system + usage.children_user + usage.children_system) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 
 if __name__ == "__main__":

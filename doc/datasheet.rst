@@ -87,7 +87,8 @@ Output timing
 
 DOUTA and DOUTB are captured together on the rising edge of CLKOUT, in the
 middle of the odd slot. At the core, both are stable from 10 ns before to
-10 ns after that edge at every corner. DOUTB changes within 1.5 ns after the
+10 ns after that edge at every corner (``phasegen`` and ``modulator`` benches,
+schematic, doc/timing.rst). DOUTB changes within 1.5 ns after the
 start of the odd slot and DOUTA at its end. Order the output stream A then B:
 A's sample of a capture comes first, because it was decided one slot earlier.
 If you pair them the other way round, a tone at 10.76 MHz reads at 10.64 MHz.

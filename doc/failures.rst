@@ -336,7 +336,8 @@ Slope of a slow amplifier read as a broken deck
   Fix: an unfinished step keeps its slope as the slew rate, an amplifier
   that does not follow the step gets the most it moved over the window, and
   only a step larger than the drive stops the run. With the fault, the model
-  then reads a peak SNDR of 62.3 dB at tt and 51.2 dB at ss_cold.
+  then reads a peak SNDR of 62.3 dB at tt, 51.2 dB at ss_cold and 61.5 dB
+  at ff_hot (the fault's runs in the CI run of commit 3edf5d1).
 
 Open
 ----
@@ -349,9 +350,11 @@ Storage load of the amplifier bench
   rate fell by 23% and 29%, the output noise by 16% and 21%, and the phase
   margin by up to 1.5 deg. The rows ``ota_gain`` to ``booster_stability`` and
   the model's amplifier parameters therefore come from a lighter load than
-  the design's. Not corrected yet; listed in ``signoff/pending``. By the
-  model, a slew rate of 60 V/us in place of about 220 V/us leaves the peak
-  SNDR within a dB.
+  the design's (figures from a run of the block simulations with the load
+  doubled, schematic, tt, 2026-12-23). Not corrected yet; listed in
+  ``signoff/pending``. In an Icarus run of the model on its first typical
+  parameters, a slew rate of 60 V/us in place of 300 V/us moved the SNDR at
+  -6 and -3 dBFS by 0.3 dB or less.
 
 Sharing runs after the transient in ``res1_paths``
   Found the same way: the sharing ac runs of ``res1_paths`` take their
