@@ -544,13 +544,13 @@ def instants(data, vddd, first_slot=SKEW_FROM_SLOT, least=3):
     if p1_rise.size == 0 or int((p1_rise[0] - falling_edge(-1)) // SLOT) != FIRST_P1_SLOT:
         raise SimulationError(f"the first p1 is not in slot {FIRST_P1_SLOT}: the reset release has moved")
     samples = record.crossings(t, data["v(samp)"], vddd / 2, rising=False)
-    samples = samples[samples > falling_edge(first_slot - 1)]
     sample_slots = np.round((samples - falling_edge(0)) / SLOT)
+    samples, sample_slots = samples[sample_slots >= first_slot], sample_slots[sample_slots >= first_slot]
     lags = {}
     for path, phase in (("b", "p1e"), ("a", "p2e")):
         edges = record.crossings(t, data[f"v({phase})"], vddd / 2, rising=False)
-        edges = edges[edges > falling_edge(first_slot - 1)]
         slots = np.round((edges - falling_edge(0)) / SLOT)
+        edges, slots = edges[slots >= first_slot], slots[slots >= first_slot]
         mine = np.isin(sample_slots, slots)
         if np.count_nonzero(mine) < least or np.count_nonzero(mine) != slots.size:
             raise SimulationError(f"{np.count_nonzero(mine)} falls of samp end the {slots.size} slots of {phase} "
