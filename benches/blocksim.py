@@ -60,7 +60,10 @@ STEP_STOP = 45e-9
 NOISE_FROM = 1e3
 NOISE_TO = 10e9
 BAND = (spectrum.FS / 4 - 100e3, spectrum.FS / 4 + 100e3)
-MIM_GROWTH = 0.3
+# bottom plates of the transferring pair, by position in each array instance:
+# RES1 path A (ba_p, ba_n) and RES2 path B (bb_p, bb_n)
+TRANSFER_PLATES = {1: (1, 3), 2: (5, 7)}
+STORAGE_OVER_SAMPLING = {1: 2.5 / 0.5, 2: 2.0 / 0.5}
 
 
 class SimulationError(RuntimeError):
@@ -642,51 +645,47 @@ def ota_bench():
 
 
 def step_circuit(lines):
-    """The bench circuit with a step source under each Cs bottom plate and the
-    servo inductors made resistors. The step moves each OTA's output by STEP_V.
+    """The bench circuit with a step source between each array and the bottom
+    plates of its transferring Cs pair, and the servo inductors made resistors.
+    The step moves each OTA's output by about STEP_V.
 
-    The inductors are not kept, because at the transient's first femtosecond
-    steps 1 TH swamps the matrix: the summing nodes jump by 0.5 V at t = 0 and
-    the run often stops on a time step too small. Each servo reaches only gates
-    and capacitors, so 100 Mohm holds nearly the same operating point (at tt
-    the summing nodes sit 0.08 mV lower and the outputs 0.3 mV higher), and
-    over a 20 ns step it moves the output by less than 0.1 mV.
+    The step sits on the array side of the plate net, so only the capacitors
+    see it: the switches on that net would clamp a bottom plate driven 2.65 V
+    beyond its reference. The inductors are not kept, because at the
+    transient's first femtosecond steps 1 TH swamps the matrix: the summing
+    nodes jump by 0.5 V at t = 0 and the run often stops on a time step too
+    small. Each servo reaches only gates and capacitors, so 100 Mohm holds
+    nearly the same operating point (at tt the summing nodes sit 0.08 mV lower
+    and the outputs 0.3 mV higher), and over a 20 ns step it moves the output
+    by less than 0.1 mV.
     """
-    areas = {}
     circuit = []
     servos = 0
+    stepped = set()
     for line in lines:
-        capacitor = re.match(r"^x(cs|ch[ab])(?:([pn])(\d)|(\d)_\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)\s*$",
-                             line, re.I)
+        array = re.match(r"^xcaps_(\d)\s", line, re.I)
         servo = re.match(r"^l(\w+)\s+(\S+)\s+(\S+)\s+1t\s*$", line, re.I)
         if servo:
             circuit.append(f"r{servo[1]} {servo[2]} {servo[3]} 100meg")
             servos += 1
-            continue
-        if not capacitor:
-            circuit.append(line)
-            continue
-        kind, side, cs_ota, ch_ota, top, bottom, model, width, length = capacitor.groups()
-        area = (float(width) + MIM_GROWTH) * (float(length) + MIM_GROWTH)
-        if kind == "cs":
-            key = (int(cs_ota), "cs")
-            sign = "" if side == "p" else "-"
-            circuit.append(f"x{kind}{side}{cs_ota} {top} st{side}{cs_ota} {model} w={width} l={length}")
-            circuit.append(f"vst{side}{cs_ota} st{side}{cs_ota} {bottom} pwl(0 0 {{tstep0}} 0 {{tstep0 + tedge}} "
-                           f"{{{sign}ast{cs_ota}}} {{tstep1}} {{{sign}ast{cs_ota}}} {{tstep1 + tedge}} 0)")
+        elif array and int(array[1]) in TRANSFER_PLATES:
+            number = int(array[1])
+            words = line.split()
+            for position, sign in zip(TRANSFER_PLATES[number], ("", "-")):
+                plate = words[1 + position]
+                words[1 + position] = f"{plate}_stepped"
+                circuit.append(f"vst_{plate} {plate}_stepped {plate} pwl(0 0 {{tstep0}} 0 {{tstep0 + tedge}} "
+                               f"{{{sign}ast{number}}} {{tstep1}} {{{sign}ast{number}}} {{tstep1 + tedge}} 0)")
+            circuit.append(" ".join(words))
+            stepped.add(number)
         else:
-            key = (int(ch_ota), "ch")
             circuit.append(line)
-        areas[key] = areas.get(key, 0.0) + area
     if servos != 3 * len(OTAS):
         raise SimulationError(f"benches/ota_ac.sp has {servos} servo inductors of 1 TH, {3 * len(OTAS)} expected")
-    steps = []
-    for number in OTAS:
-        cs, ch = areas.get((number, "cs"), 0.0), areas.get((number, "ch"), 0.0)
-        if min(cs, ch) <= 0:
-            raise SimulationError(f"benches/ota_ac.sp lacks the Cs or Ch of OTA{number}")
-        # Cs and Ch both hold both sides, so the ratio is that of one side
-        steps.append(f".param ast{number}={STEP_V / 2 * ch / cs:.6f}")
+    if stepped != set(OTAS):
+        raise SimulationError(f"benches/ota_ac.sp places the arrays of {sorted(stepped)}, not of every OTA")
+    # both plates move, so the pair steps by twice ast
+    steps = [f".param ast{number}={STEP_V / 2 * STORAGE_OVER_SAMPLING[number]:.6f}" for number in OTAS]
     return [f".param tstep0={STEP_AT[0]:.4e} tstep1={STEP_AT[1]:.4e} tedge={STEP_EDGE:.4e}", *steps, *circuit]
 
 
@@ -712,7 +711,9 @@ def poly_resistors(lines, netlist_text):
 def ota_deck(lines):
     # Keep the default solver: KLU breaks .noise.
     control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    probes = []
     for number in OTAS:
+        probes.append(f"bheld{number} held{number} 0 v=v(cao{number})-v(cas{number})-v(cbo{number})+v(cbs{number})")
         control += [
             f"* OTA{number} differential loop, voltage injection",
             f"alter vzdp{number} acmag=0.5", f"alter vzdp{number} acphase=0",
@@ -733,16 +734,26 @@ def ota_deck(lines):
             "let returned_re = real(returned)", "let returned_im = imag(returned)",
             f"wrdata ota{number}_current.txt returned_re returned_im",
             f"alter izdp{number} acmag=0", f"alter izdn{number} acmag=0",
-            f"* OTA{number} output noise, wide and in band",
-            f"noise v(outp{number},outn{number}) vzdp{number} dec 20 {NOISE_FROM:.3e} {NOISE_TO:.3e} 1",
-            "set filetype=binary",
-            f"write ota{number}_noise.raw",
+        ]
+        # each noise run makes a spectrum plot and then a totals plot
+        for name, output in (("output", f"v(outp{number},outn{number})"), ("held", f"v(held{number})"),
+                             ("summing", f"v(sp{number},sn{number})")):
+            control += [
+                f"* OTA{number} {name} noise",
+                f"noise {output} vzdp{number} dec 20 {NOISE_FROM:.3e} {NOISE_TO:.3e} 1",
+                "set filetype=binary",
+                f"write ota{number}_{name}_noise.raw",
+                "setplot previous",
+                f"wrdata ota{number}_{name}_spectrum.txt onoise_spectrum",
+            ]
+        control += [
             f"noise v(outp{number},outn{number}) vzdp{number} lin 21 {BAND[0]:.6e} {BAND[1]:.6e}",
             f"let band_noise_{number} = onoise_total",
             f"print band_noise_{number}",
         ]
     return "\n".join(["kerbp OTAs in their resonators' transfer configuration", *header(), *lines,
-                      ".control", *control, ".endc", ".end"]) + "\n"
+                      "* storage-pair voltage of each transferring path, output plate less summing plate",
+                      *probes, ".control", *control, ".endc", ".end"]) + "\n"
 
 
 def step_deck(lines):
@@ -777,23 +788,81 @@ def loop_figures(folder, number):
     return {"gain": abs(forward[0]), "loop_gain": magnitude[0], "unity_hz": unity, "phase_margin_deg": margin}
 
 
-def noise_figures(folder, number, poly):
-    """Integrated output noise of one OTA, with the traps of the kit's noise models checked."""
-    data = rawfile.read(Path(folder) / f"ota{number}_noise.raw")
+def noise_figures(folder, number, poly, name="output"):
+    """Integrated noise of one OTA's transfer configuration at one output, with
+    the traps of the kit's noise models checked; also every device's part."""
+    data = rawfile.read(Path(folder) / f"ota{number}_{name}_noise.raw")
     totals = {re.sub(r"^v\((.*)\)$", r"\1", name): float(values[0]) for name, values in data.items()}
     total = totals.get("onoise_total")
     if total is None or not np.isfinite(total) or total <= 0:
-        raise SimulationError(f"OTA{number}: the output noise is {total}, not a positive number")
-    parts = {name: value for name, value in totals.items() if name.startswith("onoise_total.") or name.startswith("onoise_total_")}
-    bad = {name: value for name, value in parts.items() if not np.isfinite(value) or value < 0}
+        raise SimulationError(f"OTA{number}: the {name} noise is {total}, not a positive number")
+    parts = {key: value for key, value in totals.items() if key.startswith("onoise_total.") or key.startswith("onoise_total_")}
+    bad = {key: value for key, value in parts.items() if not np.isfinite(value) or value < 0}
     if bad:
         raise SimulationError(f"OTA{number}: noise contributions that are negative or not finite: {list(bad.items())[:3]}")
     for path in poly:
-        own = [value for name, value in parts.items() if name.startswith(f"onoise_total_r.{path}.")]
+        own = [value for key, value in parts.items() if key.startswith(f"onoise_total_r.{path}.")]
         if not own or max(own) <= 0:
             raise SimulationError(f"OTA{number}: the poly resistor {path} makes no noise ({len(own)} entries)")
-    return total, {path: max(value for name, value in parts.items() if name.startswith(f"onoise_total_r.{path}."))
-                   for path in poly}
+    resistors = {path: max(value for key, value in parts.items() if key.startswith(f"onoise_total_r.{path}."))
+                 for path in poly}
+    return total, resistors, parts
+
+
+def white_noise(frequency, density):
+    """White and flicker parts of a noise density (V/sqrt(Hz)), integrated to rms.
+
+    The clocked circuit samples the noise once a transfer, and what lies near
+    DC stays near DC and never reaches the fs/4 channel. Below fs/4 the white
+    part is the density capped at its value at fs/4, and the excess is flicker.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.size < 10 or frequency.shape != density.shape or np.any(np.diff(frequency) <= 0):
+        raise SimulationError("a noise spectrum needs ten or more rising frequencies with a density each")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise SimulationError("a noise spectrum holds a negative or non-finite density")
+    if not frequency[0] < spectrum.FS / 4 < frequency[-1]:
+        raise SimulationError("a noise spectrum must span fs/4")
+    power = density ** 2
+    corner = np.interp(np.log(spectrum.FS / 4), np.log(frequency), power)
+    white = np.where(frequency < spectrum.FS / 4, np.minimum(power, corner), power)
+    total = np.trapezoid(power, frequency)
+    kept = np.trapezoid(white, frequency)
+    return float(np.sqrt(kept)), float(np.sqrt(total - kept))
+
+
+def noise_spectrum(folder, number, name):
+    table = read_table(Path(folder) / f"ota{number}_{name}_spectrum.txt")
+    if "onoise_spectrum" not in table:
+        raise SimulationError(f"OTA{number}: the {name} noise spectrum has no onoise_spectrum column")
+    return table["frequency"], table["onoise_spectrum"]
+
+
+def feedback_factor(folder, number, at=1e6):
+    """Capacitive feedback factor of one OTA's transfer configuration, the
+    summing-node swing over the output swing in the voltage-injection run."""
+    voltage = read_table(Path(folder) / f"ota{number}_voltage.txt")
+    back = voltage["back_re"] + 1j * voltage["back_im"]
+    forward = voltage["forward_re"] + 1j * voltage["forward_im"]
+    k = int(np.argmin(np.abs(np.log(voltage["frequency"] / at))))
+    beta = abs(back[k] / forward[k])
+    if not 0.2 < beta < 1:
+        raise SimulationError(f"OTA{number}: a feedback factor of {beta:.3f} at {at:.0e} Hz")
+    return beta
+
+
+def contributors(parts, count=10):
+    """The largest devices of a noise run, (device, rms) biggest first. Each
+    device's total is the entry without a source suffix (id, 1overf, ...)."""
+    devices = {}
+    for key, value in parts.items():
+        name = key.removeprefix("onoise_total.").removeprefix("onoise_total_")
+        if re.search(r"\.(id|1overf|ig[bds]|rb\w*|rd|rs|rg)$", name):
+            continue
+        name = re.sub(r"^[a-z]\.", "", name)
+        devices[re.sub(r"\.m?sky130_fd_pr__\w+$", "", name)] = value
+    ranked = sorted(devices.items(), key=lambda item: -item[1])
+    return [(device, float(value)) for device, value in ranked[:count]]
 
 
 def step_slew(data, number):
@@ -841,9 +910,14 @@ def ota(folder):
     """Figures of both OTAs in their resonators' transfer configuration.
 
     gain, loop_gain (V/V), unity_hz (Hz), phase_margin_deg, slew_v_per_s (the
-    smaller of rising and falling), noise_v_rms (differential output, 1 kHz to
-    10 GHz) and noise_in_band_v_rms (fs/4 +-100 kHz) for each of "ota1" and
-    "ota2". The noise comes from .noise, an estimate for the clocked circuit.
+    smaller of rising and falling), and the noise (differential, V rms) for
+    each of "ota1" and "ota2": noise_v_rms at the output, held_v_rms across
+    the storage pair, summing_v_rms at the summing nodes, each without its
+    flicker part below fs/4 (the _flicker_v_rms figures), noise_in_band_v_rms
+    (output, fs/4 +-100 kHz), beta (capacitive feedback factor) and
+    carried_v_rms, the error that the summing node's own capacitance carries
+    into the next transfer. The noise comes from .noise, an estimate for the
+    clocked circuit.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -856,7 +930,13 @@ def ota(folder):
     figures = {}
     for number in OTAS:
         loop = loop_figures(folder, number)
-        noise, resistors = noise_figures(folder, number, poly)
+        total, resistors, _ = noise_figures(folder, number, poly)
+        white, flicker = white_noise(*noise_spectrum(folder, number, "output"))
+        held_total, _, held_parts = noise_figures(folder, number, poly, "held")
+        held, held_flicker = white_noise(*noise_spectrum(folder, number, "held"))
+        summing, summing_flicker = white_noise(*noise_spectrum(folder, number, "summing"))
+        beta = feedback_factor(folder, number)
+        parasitic = 1 / beta - 1 - 1 / STORAGE_OVER_SAMPLING[number]
         (in_band,) = require(values, [f"band_noise_{number}"], "in-band noise")
         if in_band <= 0:
             raise SimulationError(f"OTA{number}: the in-band noise is {in_band}")
@@ -867,13 +947,24 @@ def ota(folder):
             "unity_hz": loop["unity_hz"],
             "phase_margin_deg": loop["phase_margin_deg"],
             "slew_v_per_s": min(slopes.values()),
-            "noise_v_rms": noise,
+            "noise_v_rms": white,
+            "noise_flicker_v_rms": flicker,
+            "noise_total_v_rms": total,
             "noise_in_band_v_rms": in_band,
+            "held_v_rms": held,
+            "held_flicker_v_rms": held_flicker,
+            "held_total_v_rms": held_total,
+            "summing_v_rms": summing,
+            "summing_flicker_v_rms": summing_flicker,
+            "beta": beta,
+            "parasitic_over_storage": parasitic,
+            "carried_v_rms": max(parasitic, 0.0) * summing,
             "slew_rise_v_per_s": slopes["rise"],
             "slew_fall_v_per_s": slopes["fall"],
             "step_v": max(abs(change) for change in moved),
             "noise_poly_v_rms": float(np.sqrt(sum(value ** 2 for value in resistors.values()))),
         }
+        figures[f"ota{number}"]["held_contributors"] = contributors(held_parts)
     return figures
 
 
@@ -948,7 +1039,11 @@ def main():
         ota_cpu = cpu_seconds() - started
         for name, values in figures.items():
             for key, value in values.items():
-                print(f"{name}_{key} = {value:.6g}")
+                if key == "held_contributors":
+                    for device, part in value:
+                        print(f"blocksim: {name} held noise, {device}: {1e6 * part:.1f} uV")
+                else:
+                    print(f"{name}_{key} = {value:.6g}")
         print(f"ota_cpu_s = {ota_cpu:.2f}", flush=True)
         started = cpu_seconds()
         figures = paths(folder / "paths", REFERENCE if args.reference else FAST)

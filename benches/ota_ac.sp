@@ -1,14 +1,48 @@
 * kerbp OTA loop gains in the resonator feedback
 
-* supplies, references and static phases (p1 on, p2 off)
+* supplies and references
 vdd vdd 0 {vdd}
-vph p1 0 {vddd}
-vphb p1b 0 0
-vph2 p2 0 0
-vph2b p2b 0 {vddd}
+vdddsrc vddd 0 {vddd}
 vrp vrefp 0 1.1
 vrn vrefn 0 0.5
 vcm vcm 0 0.8
+
+* phases held in mid-p1: path A of RES1 and path B of RES2 transfer, storage X
+vph1 p1 0 {vddd}
+vph1b p1b 0 0
+vph2 p2 0 0
+vph2b p2b 0 {vddd}
+vph1e p1e 0 {vddd}
+vph1eb p1eb 0 0
+vph2e p2e 0 0
+vph2eb p2eb 0 {vddd}
+vph1x1 p1x1 0 {vddd}
+vph1x1b p1x1b 0 0
+vph1ix1 p1ix1 0 0
+vph1ix1b p1ix1b 0 {vddd}
+vph2x2 p2x2 0 0
+vph2x2b p2x2b 0 {vddd}
+vph2ix2 p2ix2 0 0
+vph2ix2b p2ix2b 0 {vddd}
+vph1x1s p1x1s 0 {vddd}
+vph1x1sb p1x1sb 0 0
+vph1ix1s p1ix1s 0 0
+vph1ix1sb p1ix1sb 0 {vddd}
+vph2x2s p2x2s 0 0
+vph2x2sb p2x2sb 0 {vddd}
+vph2ix2s p2ix2s 0 0
+vph2ix2sb p2ix2sb 0 {vddd}
+vrst rst 0 0
+vrstb rstb 0 {vddd}
+vsamp samp 0 {vddd}
+vsampb sampb 0 0
+
+* decisions held high, input at its common mode through 100 ohm a side
+vdhi dhi 0 {vddd}
+vinp vin_ps 0 0.8
+vinn vin_ns 0 0.8
+rinp vin_ps vin_p 100
+rinn vin_ns vin_n 100
 
 * 10 uA into IBIAS through a 10 Mohm source
 ibias vdd ibias 10u
@@ -47,53 +81,159 @@ izbn1 0 bnin1 dc 0 ac 0
 vzbp1 bpin1 xpp1 dc 0 ac 0
 izbp1 0 bpin1 dc 0 ac 0
 
-* resonator 1 in its transfer phase: Cs from the reference, storage pair X, next-stage load
-xtrp1 sap1 sp1 vdd 0 vdd 0 kerbp_tg
-xtrn1 san1 sn1 vdd 0 vdd 0 kerbp_tg
-xcsp1 sap1 bap1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcsn1 san1 ban1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xdacp1 bap1 vrefp vdd 0 vdd 0 kerbp_tg
-xdacn1 ban1 vrefn vdd 0 vdd 0 kerbp_tg
-xhsa1 cas1 sn1 vdd 0 vdd 0 kerbp_tg
-xhoa1 cao1 outp1 vdd 0 vdd 0 kerbp_tg
-xhsb1 cbs1 sp1 vdd 0 vdd 0 kerbp_tg
-xhob1 cbo1 outn1 vdd 0 vdd 0 kerbp_tg
-xcha1_0 cas1 cao1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb1_0 cbs1 cbo1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha1_1 cas1 cao1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb1_1 cbs1 cbo1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha1_2 cas1 cao1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb1_2 cbs1 cbo1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha1_3 cas1 cao1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb1_3 cbs1 cbo1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha1_4 cas1 cao1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb1_4 cbs1 cbo1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha1_5 cas1 cao1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb1_5 cbs1 cbo1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha1_6 cas1 cao1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb1_6 cbs1 cbo1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha1_7 cas1 cao1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb1_7 cbs1 cbo1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha1_8 cas1 cao1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb1_8 cbs1 cbo1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha1_9 cas1 cao1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb1_9 cbs1 cbo1 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-* bottom plates at 15% of the area capacitance, summing-node wiring 30 fF
-cbpcs1p bap1 0 75f
-cbpcs1n ban1 0 75f
-cbpch1a cao1 0 0.375p
-cbpch1b cbo1 0 0.375p
-cwsp1 sp1 0 30f
-cwsn1 sn1 0 30f
-* RES2 sampling capacitors on the outputs, summing side at vcmi
-xldp1 outp1 ldp1 vdd 0 vdd 0 kerbp_tg
-xldn1 outn1 ldn1 vdd 0 vdd 0 kerbp_tg
-xclp1 ldp1 lsp1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcln1 ldn1 lsn1 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-cbpl1p ldp1 0 75f
-cbpl1n ldn1 0 75f
-xlsp1 lsp1 vcmi vdd 0 vdd 0 kerbp_tg
-xlsn1 lsn1 vcmi vdd 0 vdd 0 kerbp_tg
+* first resonator in p1 as kerbp_res1 wires it: path A transfers, path B samples
+* the input, RES2 path A samples the outputs
+* input sampling of path B, both gates on the shared vs nodes
+xsiap_1 vin_p ba_p_1 p2 p2b vdd 0 kerbp_tg_wide
+xsian_1 vin_n ba_n_1 p2 p2b vdd 0 kerbp_tg_wide
+xsiap2_1 vin_p ba_p_1 p2 p2b vdd 0 kerbp_tg_wide
+xsian2_1 vin_n ba_n_1 p2 p2b vdd 0 kerbp_tg_wide
+xstap_1 sa_p_1 vs_p_1 p2e p2eb vdd 0 kerbp_tg_wide
+xstan_1 sa_n_1 vs_n_1 p2e p2eb vdd 0 kerbp_tg_wide
+xsibp_1 vin_p bb_p_1 p1 p1b vdd 0 kerbp_tg_wide
+xsibn_1 vin_n bb_n_1 p1 p1b vdd 0 kerbp_tg_wide
+xsibp2_1 vin_p bb_p_1 p1 p1b vdd 0 kerbp_tg_wide
+xsibn2_1 vin_n bb_n_1 p1 p1b vdd 0 kerbp_tg_wide
+xstbp_1 sb_p_1 vs_p_1 p1e p1eb vdd 0 kerbp_tg_wide
+xstbn_1 sb_n_1 vs_n_1 p1e p1eb vdd 0 kerbp_tg_wide
+xssp_1 vs_p_1 vcmi samp sampb vdd 0 kerbp_tg_wide
+xssn_1 vs_n_1 vcmi samp sampb vdd 0 kerbp_tg_wide
+xdsp_1 vcmi samp vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=12.32 as=12.32 pd=89.93 ps=89.93
+xdsn_1 vcmi sampb vcmi 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
+* transfer switches, path A on
+xtrap_1 sa_p_1 sp1 p1 p1b vdd 0 kerbp_tg
+xtran_1 sa_n_1 sn1 p1 p1b vdd 0 kerbp_tg
+xtrbp_1 sb_p_1 sp1 p2 p2b vdd 0 kerbp_tg
+xtrbn_1 sb_n_1 sn1 p2 p2b vdd 0 kerbp_tg
+* DACs, decisions high
+xdaca_1 dhi 0 p1 p1b vrefp vrefn ba_p_1 ba_n_1 vdd 0 kerbp_dac
+xdacb_1 dhi 0 p2 p2b vrefp vrefn bb_p_1 bb_n_1 vdd 0 kerbp_dac
+* storage switches, path A's pair X connected
+xhxa1_1 cas1 sn1 p1x1s p1x1sb vdd 0 kerbp_tg
+xhxa2_1 cao1 outp1 p1x1 p1x1b vdd 0 kerbp_tg_wide
+xhxa3_1 cbs1 sp1 p1x1s p1x1sb vdd 0 kerbp_tg
+xhxa4_1 cbo1 outn1 p1x1 p1x1b vdd 0 kerbp_tg_wide
+xhia1_1 cas1 sp1 p1ix1s p1ix1sb vdd 0 kerbp_tg
+xhia2_1 cao1 outn1 p1ix1 p1ix1b vdd 0 kerbp_tg_wide
+xhia3_1 cbs1 sn1 p1ix1s p1ix1sb vdd 0 kerbp_tg
+xhia4_1 cbo1 outp1 p1ix1 p1ix1b vdd 0 kerbp_tg_wide
+xhxb1_1 cab_s_1 sn1 p2x2s p2x2sb vdd 0 kerbp_tg
+xhxb2_1 cab_o_1 outp1 p2x2 p2x2b vdd 0 kerbp_tg_wide
+xhxb3_1 cbb_s_1 sp1 p2x2s p2x2sb vdd 0 kerbp_tg
+xhxb4_1 cbb_o_1 outn1 p2x2 p2x2b vdd 0 kerbp_tg_wide
+xhib1_1 cab_s_1 sp1 p2ix2s p2ix2sb vdd 0 kerbp_tg
+xhib2_1 cab_o_1 outn1 p2ix2 p2ix2b vdd 0 kerbp_tg_wide
+xhib3_1 cbb_s_1 sn1 p2ix2s p2ix2sb vdd 0 kerbp_tg
+xhib4_1 cbb_o_1 outp1 p2ix2 p2ix2b vdd 0 kerbp_tg_wide
+* reset switches, off
+xrsp_1 sp1 vcmi rst rstb vdd 0 kerbp_tg_small
+xrsn_1 sn1 vcmi rst rstb vdd 0 kerbp_tg_small
+xrsap_1 sa_p_1 vcmi rst rstb vdd 0 kerbp_tg_small
+xrsan_1 sa_n_1 vcmi rst rstb vdd 0 kerbp_tg_small
+xrsbp_1 sb_p_1 vcmi rst rstb vdd 0 kerbp_tg_small
+xrsbn_1 sb_n_1 vcmi rst rstb vdd 0 kerbp_tg_small
+xrcaas_1 cas1 vcmi rst rstb vdd 0 kerbp_tg_small
+xrcbas_1 cbs1 vcmi rst rstb vdd 0 kerbp_tg_small
+xrcabs_1 cab_s_1 vcmi rst rstb vdd 0 kerbp_tg_small
+xrcbbs_1 cbb_s_1 vcmi rst rstb vdd 0 kerbp_tg_small
+xrbap_1 ba_p_1 vcm rst rstb vdd 0 kerbp_tg_small
+xrban_1 ba_n_1 vcm rst rstb vdd 0 kerbp_tg_small
+xrbbp_1 bb_p_1 vcm rst rstb vdd 0 kerbp_tg_small
+xrbbn_1 bb_n_1 vcm rst rstb vdd 0 kerbp_tg_small
+xrcaao_1 cao1 vcm rst rstb vdd 0 kerbp_tg_small
+xrcbao_1 cbo1 vcm rst rstb vdd 0 kerbp_tg_small
+xrcabo_1 cab_o_1 vcm rst rstb vdd 0 kerbp_tg_small
+xrcbbo_1 cbb_o_1 vcm rst rstb vdd 0 kerbp_tg_small
+xrkap1_1 ka_p1_1 rst vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrmap_1 ma_p_1 rst vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrkan1_1 ka_n1_1 rst vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrman_1 ma_n_1 rst vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrkbp1_1 kb_p1_1 rst vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrmbp_1 mb_p_1 rst vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrkbn1_1 kb_n1_1 rst vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrmbn_1 mb_n_1 rst vcm 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* trim groups at mid-code 1000b
+xtbp3on_1 gb_p3_1 bb_p_1 vddd 0 vdd 0 kerbp_tg
+xtbp3off_1 gb_p3_1 vcm 0 vddd vdd 0 kerbp_tg
+xtbp2on_1 gb_p2_1 bb_p_1 0 vddd vdd 0 kerbp_tg
+xtbp2off_1 gb_p2_1 vcm vddd 0 vdd 0 kerbp_tg
+xtbp1on_1 gb_p1_1 bb_p_1 0 vddd vdd 0 kerbp_tg
+xtbp1off_1 gb_p1_1 vcm vddd 0 vdd 0 kerbp_tg
+xtbp0on_1 gb_p0_1 bb_p_1 0 vddd vdd 0 kerbp_tg
+xtbp0off_1 gb_p0_1 vcm vddd 0 vdd 0 kerbp_tg
+xtbn3on_1 gb_n3_1 bb_n_1 vddd 0 vdd 0 kerbp_tg
+xtbn3off_1 gb_n3_1 vcm 0 vddd vdd 0 kerbp_tg
+xtbn2on_1 gb_n2_1 bb_n_1 0 vddd vdd 0 kerbp_tg
+xtbn2off_1 gb_n2_1 vcm vddd 0 vdd 0 kerbp_tg
+xtbn1on_1 gb_n1_1 bb_n_1 0 vddd vdd 0 kerbp_tg
+xtbn1off_1 gb_n1_1 vcm vddd 0 vdd 0 kerbp_tg
+xtbn0on_1 gb_n0_1 bb_n_1 0 vddd vdd 0 kerbp_tg
+xtbn0off_1 gb_n0_1 vcm vddd 0 vdd 0 kerbp_tg
+xtap3on_1 ga_p3_1 ba_p_1 vddd 0 vdd 0 kerbp_tg
+xtap3off_1 ga_p3_1 vcm 0 vddd vdd 0 kerbp_tg
+xtap2on_1 ga_p2_1 ba_p_1 0 vddd vdd 0 kerbp_tg
+xtap2off_1 ga_p2_1 vcm vddd 0 vdd 0 kerbp_tg
+xtap1on_1 ga_p1_1 ba_p_1 0 vddd vdd 0 kerbp_tg
+xtap1off_1 ga_p1_1 vcm vddd 0 vdd 0 kerbp_tg
+xtap0on_1 ga_p0_1 ba_p_1 0 vddd vdd 0 kerbp_tg
+xtap0off_1 ga_p0_1 vcm vddd 0 vdd 0 kerbp_tg
+xtan3on_1 ga_n3_1 ba_n_1 vddd 0 vdd 0 kerbp_tg
+xtan3off_1 ga_n3_1 vcm 0 vddd vdd 0 kerbp_tg
+xtan2on_1 ga_n2_1 ba_n_1 0 vddd vdd 0 kerbp_tg
+xtan2off_1 ga_n2_1 vcm vddd 0 vdd 0 kerbp_tg
+xtan1on_1 ga_n1_1 ba_n_1 0 vddd vdd 0 kerbp_tg
+xtan1off_1 ga_n1_1 vcm vddd 0 vdd 0 kerbp_tg
+xtan0on_1 ga_n0_1 ba_n_1 0 vddd vdd 0 kerbp_tg
+xtan0off_1 ga_n0_1 vcm vddd 0 vdd 0 kerbp_tg
+* drawn array
+xcaps_1 sa_p_1 ba_p_1 sa_n_1 ba_n_1 sb_p_1 bb_p_1 sb_n_1 bb_n_1 ka_p1_1 ma_p_1 ga_p3_1 ga_p2_1 ga_p1_1 ga_p0_1 ka_n1_1 ma_n_1 ga_n3_1 ga_n2_1 ga_n1_1 ga_n0_1 kb_p1_1 mb_p_1 gb_p3_1 gb_p2_1 gb_p1_1 gb_p0_1 kb_n1_1 mb_n_1 gb_n3_1 gb_n2_1 gb_n1_1 gb_n0_1 cas1 cao1 cbs1 cbo1 cab_s_1 cab_o_1 cbb_s_1 cbb_o_1 vcm 0 kerbp_res1_caps
+* wire loads outside the array, as in kerbp_res1
+cwsp_1 sp1 0 15f
+cwvsp_1 vs_p_1 0 10f
+cwvsn_1 vs_n_1 0 10f
+cwsn_1 sn1 0 15f
+cwop_1 outp1 0 30f
+cwon_1 outn1 0 30f
+cwsap_1 sa_p_1 0 3f
+cwbap_1 ba_p_1 0 3f
+cwsan_1 sa_n_1 0 3f
+cwban_1 ba_n_1 0 3f
+cwsbp_1 sb_p_1 0 3f
+cwbbp_1 bb_p_1 0 3f
+cwsbn_1 sb_n_1 0 3f
+cwbbn_1 bb_n_1 0 3f
+cwcaas_1 cas1 0 3f
+cwcaao_1 cao1 0 3f
+cwcbas_1 cbs1 0 3f
+cwcbao_1 cbo1 0 3f
+cwcabs_1 cab_s_1 0 3f
+cwcabo_1 cab_o_1 0 3f
+cwcbbs_1 cbb_s_1 0 3f
+cwcbbo_1 cbb_o_1 0 3f
+cwgap3_1 ga_p3_1 0 2f
+cwgap2_1 ga_p2_1 0 2f
+cwgap1_1 ga_p1_1 0 2f
+cwgap0_1 ga_p0_1 0 2f
+cwgan3_1 ga_n3_1 0 2f
+cwgan2_1 ga_n2_1 0 2f
+cwgan1_1 ga_n1_1 0 2f
+cwgan0_1 ga_n0_1 0 2f
+cwgbp3_1 gb_p3_1 0 2f
+cwgbp2_1 gb_p2_1 0 2f
+cwgbp1_1 gb_p1_1 0 2f
+cwgbp0_1 gb_p0_1 0 2f
+cwgbn3_1 gb_n3_1 0 2f
+cwgbn2_1 gb_n2_1 0 2f
+cwgbn1_1 gb_n1_1 0 2f
+cwgbn0_1 gb_n0_1 0 2f
+cwkap1_1 ka_p1_1 0 1f
+cwmap_1 ma_p_1 0 1f
+cwkan1_1 ka_n1_1 0 1f
+cwman_1 ma_n_1 0 1f
+cwkbp1_1 kb_p1_1 0 1f
+cwmbp_1 mb_p_1 0 1f
+cwkbn1_1 kb_n1_1 0 1f
+cwmbn_1 mb_n_1 0 1f
 
 * OTA2 assembled as in kerbp_ota2, with its loops opened by zero-volt sources
 xcore2 ip2 in2 outp2 outn2 vcm vcmi p1 p1b p2 p2b ibn2 vdda2 0
@@ -126,43 +266,95 @@ izbn2 0 bnin2 dc 0 ac 0
 vzbp2 bpin2 xpp2 dc 0 ac 0
 izbp2 0 bpin2 dc 0 ac 0
 
-* resonator 2 in its transfer phase: Cs from the reference, storage pair X, next-stage load
-xtrp2 sap2 sp2 vdd 0 vdd 0 kerbp_tg
-xtrn2 san2 sn2 vdd 0 vdd 0 kerbp_tg
-xcsp2 sap2 bap2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xcsn2 san2 ban2 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xdacp2 bap2 vrefp vdd 0 vdd 0 kerbp_tg
-xdacn2 ban2 vrefn vdd 0 vdd 0 kerbp_tg
-xhsa2 cas2 sn2 vdd 0 vdd 0 kerbp_tg
-xhoa2 cao2 outp2 vdd 0 vdd 0 kerbp_tg
-xhsb2 cbs2 sp2 vdd 0 vdd 0 kerbp_tg
-xhob2 cbo2 outn2 vdd 0 vdd 0 kerbp_tg
-xcha2_0 cas2 cao2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb2_0 cbs2 cbo2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha2_1 cas2 cao2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb2_1 cbs2 cbo2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha2_2 cas2 cao2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb2_2 cbs2 cbo2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha2_3 cas2 cao2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb2_3 cbs2 cbo2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha2_4 cas2 cao2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb2_4 cbs2 cbo2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha2_5 cas2 cao2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb2_5 cbs2 cbo2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha2_6 cas2 cao2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb2_6 cbs2 cbo2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xcha2_7 cas2 cao2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-xchb2_7 cbs2 cbo2 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
-* bottom plates at 15% of the area capacitance, summing-node wiring 30 fF
-cbpcs2p bap2 0 75f
-cbpcs2n ban2 0 75f
-cbpch2a cao2 0 0.300p
-cbpch2b cbo2 0 0.300p
-cwsp2 sp2 0 30f
-cwsn2 sn2 0 30f
-* comparator inputs and wiring on the outputs
-cldp2 outp2 0 40f
-cldn2 outn2 0 40f
+* second resonator in p1 as kerbp_res2 wires it: path B transfers
+* input sampling of path A on OTA1's outputs
+xsiap_2 outn1 ba_p_2 p1 p1b vdd 0 kerbp_tg
+xsian_2 outp1 ba_n_2 p1 p1b vdd 0 kerbp_tg
+xstap_2 sa_p_2 vcmi p1e p1eb vdd 0 kerbp_tg
+xstan_2 sa_n_2 vcmi p1e p1eb vdd 0 kerbp_tg
+xsibp_2 outn1 bb_p_2 p2 p2b vdd 0 kerbp_tg
+xsibn_2 outp1 bb_n_2 p2 p2b vdd 0 kerbp_tg
+xstbp_2 sb_p_2 vcmi p2e p2eb vdd 0 kerbp_tg
+xstbn_2 sb_n_2 vcmi p2e p2eb vdd 0 kerbp_tg
+* transfer switches, path B on
+xtrap_2 sa_p_2 sp2 p2 p2b vdd 0 kerbp_tg
+xtran_2 sa_n_2 sn2 p2 p2b vdd 0 kerbp_tg
+xtrbp_2 sb_p_2 sp2 p1 p1b vdd 0 kerbp_tg
+xtrbn_2 sb_n_2 sn2 p1 p1b vdd 0 kerbp_tg
+* DACs, decisions high
+xdaca_2 dhi 0 p2 p2b vrefp vrefn ba_p_2 ba_n_2 vdd 0 kerbp_dac
+xdacb_2 dhi 0 p1 p1b vrefp vrefn bb_p_2 bb_n_2 vdd 0 kerbp_dac
+* storage switches, path B's pair X connected
+xhxa1_2 caa_s_2 sn2 p2x2s p2x2sb vdd 0 kerbp_tg_wide
+xhxa2_2 caa_o_2 outp2 p2x2 p2x2b vdd 0 kerbp_tg_wide
+xhxa3_2 cba_s_2 sp2 p2x2s p2x2sb vdd 0 kerbp_tg_wide
+xhxa4_2 cba_o_2 outn2 p2x2 p2x2b vdd 0 kerbp_tg_wide
+xhia1_2 caa_s_2 sp2 p2ix2s p2ix2sb vdd 0 kerbp_tg_wide
+xhia2_2 caa_o_2 outn2 p2ix2 p2ix2b vdd 0 kerbp_tg_wide
+xhia3_2 cba_s_2 sn2 p2ix2s p2ix2sb vdd 0 kerbp_tg_wide
+xhia4_2 cba_o_2 outp2 p2ix2 p2ix2b vdd 0 kerbp_tg_wide
+xhxb1_2 cas2 sn2 p1x1s p1x1sb vdd 0 kerbp_tg_wide
+xhxb2_2 cao2 outp2 p1x1 p1x1b vdd 0 kerbp_tg_wide
+xhxb3_2 cbs2 sp2 p1x1s p1x1sb vdd 0 kerbp_tg_wide
+xhxb4_2 cbo2 outn2 p1x1 p1x1b vdd 0 kerbp_tg_wide
+xhib1_2 cas2 sp2 p1ix1s p1ix1sb vdd 0 kerbp_tg_wide
+xhib2_2 cao2 outn2 p1ix1 p1ix1b vdd 0 kerbp_tg_wide
+xhib3_2 cbs2 sn2 p1ix1s p1ix1sb vdd 0 kerbp_tg_wide
+xhib4_2 cbo2 outp2 p1ix1 p1ix1b vdd 0 kerbp_tg_wide
+* reset switches, off
+xrsp_2 sp2 vcmi rst rstb vdd 0 kerbp_tg_small
+xrsn_2 sn2 vcmi rst rstb vdd 0 kerbp_tg_small
+xrsap_2 sa_p_2 vcmi rst rstb vdd 0 kerbp_tg_small
+xrsan_2 sa_n_2 vcmi rst rstb vdd 0 kerbp_tg_small
+xrsbp_2 sb_p_2 vcmi rst rstb vdd 0 kerbp_tg_small
+xrsbn_2 sb_n_2 vcmi rst rstb vdd 0 kerbp_tg_small
+xrcaas_2 caa_s_2 vcmi rst rstb vdd 0 kerbp_tg_small
+xrcbas_2 cba_s_2 vcmi rst rstb vdd 0 kerbp_tg_small
+xrcabs_2 cas2 vcmi rst rstb vdd 0 kerbp_tg_small
+xrcbbs_2 cbs2 vcmi rst rstb vdd 0 kerbp_tg_small
+xrbap_2 ba_p_2 vcm rst rstb vdd 0 kerbp_tg_small
+xrban_2 ba_n_2 vcm rst rstb vdd 0 kerbp_tg_small
+xrbbp_2 bb_p_2 vcm rst rstb vdd 0 kerbp_tg_small
+xrbbn_2 bb_n_2 vcm rst rstb vdd 0 kerbp_tg_small
+xrcaao_2 caa_o_2 vcm rst rstb vdd 0 kerbp_tg_small
+xrcbao_2 cba_o_2 vcm rst rstb vdd 0 kerbp_tg_small
+xrcabo_2 cao2 vcm rst rstb vdd 0 kerbp_tg_small
+xrcbbo_2 cbo2 vcm rst rstb vdd 0 kerbp_tg_small
+* array
+xcaps_2 sa_p_2 ba_p_2 sa_n_2 ba_n_2 sb_p_2 bb_p_2 sb_n_2 bb_n_2 caa_s_2 caa_o_2 cba_s_2 cba_o_2 cas2 cao2 cbs2 cbo2 0 kerbp_res2_caps
+* wire loads and bottom plates, as in kerbp_res2
+cwsp_2 sp2 0 15f
+cwsn_2 sn2 0 15f
+cwop_2 outp2 0 30f
+cwon_2 outn2 0 30f
+cwsap_2 sa_p_2 0 3f
+cwbap_2 ba_p_2 0 17f
+cwsan_2 sa_n_2 0 3f
+cwban_2 ba_n_2 0 17f
+cwsbp_2 sb_p_2 0 3f
+cwbbp_2 bb_p_2 0 17f
+cwsbn_2 sb_n_2 0 3f
+cwbbn_2 bb_n_2 0 17f
+cwcaas_2 caa_s_2 0 3f
+cwcaao_2 caa_o_2 0 53f
+cwcbas_2 cba_s_2 0 3f
+cwcbao_2 cba_o_2 0 53f
+cwcabs_2 cas2 0 3f
+cwcabo_2 cao2 0 53f
+cwcbbs_2 cbs2 0 3f
+cwcbbo_2 cbo2 0 53f
+
+* comparators on OTA2, clock low, and the interstage wiring of kerbp
+xcmpa outp2 outn2 0 qa qab vddd 0 kerbp_comparator
+xcmpb outp2 outn2 0 qb qbb vddd 0 kerbp_comparator
+cqa qa 0 15f
+cqab qab 0 15f
+cqb qb 0 15f
+cqbb qbb 0 15f
+cwr1p outp1 0 10f
+cwr1n outn1 0 10f
+cwr2p outp2 0 10f
+cwr2n outn2 0 10f
 
 * DC servos through 1 TH: summing nodes to vcmi less the differential output,
 * CMFB control to the level that puts the output common mode on vcm

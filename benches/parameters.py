@@ -31,7 +31,8 @@ def model_parameters(folder, say):
         figures = amplifiers[name]
         values |= {f"GAIN{number}": figures["gain"], f"LOOP{number}": figures["loop_gain"],
                    f"UNITY{number}": figures["unity_hz"], f"SLEW{number}": figures["slew_v_per_s"],
-                   f"NOISE{number}": figures["noise_v_rms"]}
+                   f"NOISE{number}": figures["noise_v_rms"], f"KEPT{number}": figures["held_v_rms"],
+                   f"CARRY{number}": figures["carried_v_rms"]}
     values |= {"CS1A": paths["cs_a"], "CS1B": paths["cs_b"], "TRIM_STEP": paths["trim_step"],
                "CH1A": paths["ch_a"], "CH1B": paths["ch_b"], "DELAY_A": paths["delay_a"],
                "DELAY_B": paths["delay_b"], "TAU_A": paths["tau_a"], "TAU_B": paths["tau_b"]}

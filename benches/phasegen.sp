@@ -68,15 +68,17 @@ cc2 c2 0 27f
 cc1b c1b 0 20f
 cc2b c2b 0 20f
 
-* summing-side lines: the same gates as the output side, wire
-cs1 p1x1s 0 166f
-cs2 p1ix1s 0 166f
-cs3 p2x2s 0 166f
-cs4 p2ix2s 0 166f
-cs1b p1x1sb 0 276f
-cs2b p1ix1sb 0 276f
-cs3b p2x2sb 0 276f
-cs4b p2ix2sb 0 276f
+* summing-side lines: two plain gates in the first resonator and two wide
+* gates in the second, 37 + 73 fF on the nfet lines and 64 + 128 fF on the
+* pfet lines, wire
+cs1 p1x1s 0 130f
+cs2 p1ix1s 0 130f
+cs3 p2x2s 0 130f
+cs4 p2ix2s 0 130f
+cs1b p1x1sb 0 212f
+cs2b p1ix1sb 0 212f
+cs3b p2x2sb 0 212f
+cs4b p2ix2sb 0 212f
 
 * comparator clocks: 13 fF of clock gates, 8 fF of wire
 cca ca 0 21f

@@ -27,11 +27,15 @@ module kerbp_model #(
     parameter real UNITY1 = 150e6,
     parameter real SLEW1 = 300e6,
     parameter real NOISE1 = 100e-6,
+    parameter real KEPT1 = 40e-6,
+    parameter real CARRY1 = 15e-6,
     parameter real GAIN2 = 1.0e4,
     parameter real LOOP2 = 6.9e3,
     parameter real UNITY2 = 200e6,
     parameter real SLEW2 = 300e6,
     parameter real NOISE2 = 100e-6,
+    parameter real KEPT2 = 40e-6,
+    parameter real CARRY2 = 15e-6,
     parameter real SETTLE = 21e-9,
 
     // sampling network of each path: instant and tracking time constant
@@ -71,6 +75,7 @@ module kerbp_model #(
     real    sampled2 [2];
     real    feedback [2];
     real    out1, out2;
+    real    carried1, carried2;
     longint slot;
     longint unsigned state;
     real    spare;
@@ -133,6 +138,11 @@ module kerbp_model #(
         tracked = amplitude / $sqrt(1.0 + (omega * tau) ** 2) * $sin(omega * t + phase - lag);
     endfunction
 
+    // part of the output noise draw that another node holds
+    function real share(input real part, input real whole);
+        share = whole > 0.0 ? part / whole : 0.0;
+    endfunction
+
     function real cs1(input bit path);
         cs1 = path ? CS1B + (real'(trim) - MID_CODE) * TRIM_STEP : CS1A;
     endfunction
@@ -152,6 +162,8 @@ module kerbp_model #(
             end
             out1 = 0.0;
             out2 = 0.0;
+            carried1 = 0.0;
+            carried2 = 0.0;
             slot = 0;
             decision <= 1'b0;
             path_b <= 1'b0;
@@ -164,20 +176,24 @@ module kerbp_model #(
 
             // first resonator: this path transfers its input sample against its decision
             target = transfer(held1[here], feedback[here] - sampled1[here], cs1(here),
-                              here ? CH1B : CH1A, GAIN1, LOOP1);
-            // The amplifier's noise sits on the output, and beta of it on the
-            // summing node when the storage switches open, so the storage
-            // pair keeps (1 - beta) of it; beta = T / A.
+                              here ? CH1B : CH1A, GAIN1, LOOP1) - carried1;
+            // The noise of the transfer sits on the output, and part of it on
+            // the summing node when the storage switches open. The storage
+            // pair keeps KEPT of it, and the summing node's own capacitance
+            // carries CARRY into the other path's transfer. All three come
+            // from one draw, because one set of sources makes them.
             amplifier = noise(NOISE1);
             out1 = settle(out1, target, UNITY1, SLEW1) + amplifier;
-            held1[here] = out1 - LOOP1 / GAIN1 * amplifier;
+            held1[here] = out1 - amplifier + share(KEPT1, NOISE1) * amplifier;
+            carried1 = share(CARRY1, NOISE1) * amplifier;
 
             // second resonator: the other path transfers what it sampled of the first
             target = transfer(held2[there], sampled2[there] + feedback[there], there ? CS2B : CS2A,
-                              there ? CH2B : CH2A, GAIN2, LOOP2);
+                              there ? CH2B : CH2A, GAIN2, LOOP2) - carried2;
             amplifier = noise(NOISE2);
             out2 = settle(out2, target, UNITY2, SLEW2) + amplifier;
-            held2[there] = out2 - LOOP2 / GAIN2 * amplifier;
+            held2[there] = out2 - amplifier + share(KEPT2, NOISE2) * amplifier;
+            carried2 = share(CARRY2, NOISE2) * amplifier;
 
             // the other path's comparator decides at the end of the slot
             feedback[there] = (out2 + (there ? OFFSET_B : OFFSET_A) >= 0.0) ? VREF : -VREF;

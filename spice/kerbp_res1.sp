@@ -52,23 +52,26 @@ xdacb db dbb p2 p2b vrefp vrefn bb_p bb_n vdda vss kerbp_dac
 
 * Connect the storage pairs, X then IX. The summing-side switches run on the
 * summing-side phases (kerbp_sgate), which open before the output side.
-* Wide gates here, because two of them sit in series with Ch inside the
-* amplifier's loop and the output side passes mid-rail.
-xhxa1 caa_s sn p1x1s p1x1sb vdda vss kerbp_tg_wide
+* The output side passes mid-rail and takes wide gates. The summing side sits
+* at vcmi and takes plain gates, because every gate on the summing node adds
+* to its capacitance, which lowers beta and carries the amplifier's noise
+* into the next transfer (beta 0.615 with wide gates, 0.656 with plain ones
+* at tt).
+xhxa1 caa_s sn p1x1s p1x1sb vdda vss kerbp_tg
 xhxa2 caa_o outp p1x1 p1x1b vdda vss kerbp_tg_wide
-xhxa3 cba_s sp p1x1s p1x1sb vdda vss kerbp_tg_wide
+xhxa3 cba_s sp p1x1s p1x1sb vdda vss kerbp_tg
 xhxa4 cba_o outn p1x1 p1x1b vdda vss kerbp_tg_wide
-xhia1 caa_s sp p1ix1s p1ix1sb vdda vss kerbp_tg_wide
+xhia1 caa_s sp p1ix1s p1ix1sb vdda vss kerbp_tg
 xhia2 caa_o outn p1ix1 p1ix1b vdda vss kerbp_tg_wide
-xhia3 cba_s sn p1ix1s p1ix1sb vdda vss kerbp_tg_wide
+xhia3 cba_s sn p1ix1s p1ix1sb vdda vss kerbp_tg
 xhia4 cba_o outp p1ix1 p1ix1b vdda vss kerbp_tg_wide
-xhxb1 cab_s sn p2x2s p2x2sb vdda vss kerbp_tg_wide
+xhxb1 cab_s sn p2x2s p2x2sb vdda vss kerbp_tg
 xhxb2 cab_o outp p2x2 p2x2b vdda vss kerbp_tg_wide
-xhxb3 cbb_s sp p2x2s p2x2sb vdda vss kerbp_tg_wide
+xhxb3 cbb_s sp p2x2s p2x2sb vdda vss kerbp_tg
 xhxb4 cbb_o outn p2x2 p2x2b vdda vss kerbp_tg_wide
-xhib1 cab_s sp p2ix2s p2ix2sb vdda vss kerbp_tg_wide
+xhib1 cab_s sp p2ix2s p2ix2sb vdda vss kerbp_tg
 xhib2 cab_o outn p2ix2 p2ix2b vdda vss kerbp_tg_wide
-xhib3 cbb_s sn p2ix2s p2ix2sb vdda vss kerbp_tg_wide
+xhib3 cbb_s sn p2ix2s p2ix2sb vdda vss kerbp_tg
 xhib4 cbb_o outp p2ix2 p2ix2b vdda vss kerbp_tg_wide
 
 * Clear the summing side to vcmi and the driven side to vcm
