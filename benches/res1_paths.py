@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from kerbp import rawfile, record  # noqa: E402
 from blocksim import (EDGE, OMEGA, SimulationError, array_network, check_tracking, header, instants,  # noqa: E402
-                      ngspice, path_figures, phase_lines, placer, printed, probes, resonator_lines, static_runs)
+                      network_deck, ngspice, path_figures, phase_lines, placer, printed, resonator_lines)
 
 SEARCH_PERIOD = 10e-9
 SEARCH_START = 10e-9
@@ -38,7 +38,7 @@ def fail(text):
 
 # Deck
 
-def deck(netlist_text, network, res1_ports, vddd, stop, settings):
+def deck(netlist_text, res1_ports, stop, settings):
     place = placer(netlist_text, res1_ports, CELLS)
     tau = SEARCH_PERIOD / -np.log(SEARCH_DECAY)
     window_start = SEARCH_START + SEARCH_PERIOD / 2 + 0.5e-9
@@ -91,11 +91,10 @@ def deck(netlist_text, network, res1_ports, vddd, stop, settings):
         f".options method=gear reltol={settings.reltol:g} klu",
         ".control",
         "set num_threads=1",
-        f"save {saves} {probes()}",
+        f"save {saves}",
         f"tran 20p {stop:.6e} 0 {settings.max_step:.3e}",
         "set filetype=binary",
         f"write paths.raw {saves}",
-        *static_runs(network, vddd),
         ".endc",
         ".end",
     ]
@@ -142,14 +141,21 @@ def main():
         # Simulate
         network, res1_ports = array_network(netlist_text)
         stop = SEARCH_START + SEARCH_DECISIONS * SEARCH_PERIOD + 1e-9
-        say(f"{corner}, sample {sample}: transient of {stop * 1e9:.0f} ns, two tracking ac runs, "
-            f"{len(network)} capacitors read back")
+        say(f"{corner}, sample {sample}: transient of {stop * 1e9:.0f} ns")
         started = time.time()
-        log = ngspice(deck(netlist_text, network, res1_ports, vddd, stop, settings), "paths",
-                      os.environ["SIGNOFF_DIR"])
-        say(f"ngspice done in {time.time() - started:.0f} s")
-        values = printed(log)
+        ngspice(deck(netlist_text, res1_ports, stop, settings), "paths", os.environ["SIGNOFF_DIR"])
+        say(f"transient done in {time.time() - started:.0f} s")
         data = rawfile.read(Path(os.environ["SIGNOFF_DIR"]) / "paths.raw")
+
+        # Start the ac runs from an operating point of their own, because after
+        # the transient's last point the operating point can settle elsewhere
+        # and move the shares. Both decks place the phase blocks and RES1 in
+        # the same order, so they draw the same mismatch.
+        say(f"{corner}, sample {sample}: two tracking and four sharing ac runs, {len(network)} capacitors read back")
+        started = time.time()
+        log = ngspice(network_deck(netlist_text, network, res1_ports, vddd), "network", os.environ["SIGNOFF_DIR"])
+        say(f"ac runs done in {time.time() - started:.0f} s")
+        values = printed(log)
 
         # Path figures
         check_tracking(log, vddd)
