@@ -155,8 +155,13 @@ Mismatch
 
 The bench ``res1_paths`` (``benches/res1_paths.py``) runs the first
 resonator with the real encoder, phase generator, CMFB clocks and bias on one
-mismatch draw of the kit's models, and the two comparators beside it. It
-prints path B against path A at 10.76 MHz:
+mismatch draw of the kit's models, and the two comparators beside it. A
+transient gives the sampling instants and the comparator offsets. The
+tracking and sharing ac runs and the capacitance read-back then run in a
+second ngspice deck with the same blocks in the same order, so on the same
+draw, and each ac run starts from its own operating point rather than from
+the transient's last point. The bench prints path B against path A at
+10.76 MHz:
 
 .. list-table::
    :header-rows: 1
@@ -192,11 +197,11 @@ prints path B against path A at 10.76 MHz:
      - each comparator's input offset, from a search on two instances
 
 No row of CI reads this bench. Its path figures come from the same
-measurements (``benches/blocksim.py``, whose netlist reading, tracking and
-sharing runs ``res1_paths`` imports), with the sampling instants taken from a
-shorter run of the phase blocks on their design loads, in the ``trim``
-bench, on that bench's own 40 draws at each corner, where the rows
-``res1_trim_reach`` and ``res1_trim_span`` and the stretch row
+measurements (``benches/blocksim.py``, whose netlist reading and deck of
+tracking and sharing runs ``res1_paths`` imports), with the sampling
+instants taken from a shorter run of the phase blocks on their design loads,
+in the ``trim`` bench, on that bench's own 40 draws at each corner, where
+the rows ``res1_trim_reach`` and ``res1_trim_span`` and the stretch row
 ``res1_image_before`` read them. The comparator's offset is held on each of
 100 draws at every corner by the ``comparator_offset`` bench, in the rows
 ``comparator_offset_each`` and ``comparator_offset_spread``. The
@@ -210,6 +215,12 @@ Every sample gave its figures, and the tables below are read from
 ``build/mismatch/summary.csv`` and the corner files beside it. The
 comparators of that run still had their first input pair (8/0.15), so its
 offsets are of that pair. The rest of the circuit is the one signed off.
+In that run the ac runs followed the transient in the same ngspice session.
+On seeds 1 and 2 at tt, the bench with its own deck for the ac runs (commit
+3446ae7, ``signoff sim signoff/kerbp.toml res1_paths --corner tt --samples
+2``, 2026-12-23) printed every figure except ``cpu_minutes`` exactly as the
+earlier order did on commit 7ca8496 (share_a 0.3862 and skew_ps -2.8971 ps
+on seed 1). The 100-sample run has not been repeated with the new order.
 
 .. list-table:: path B against path A, mean and sigma over 100 samples
    :header-rows: 1
