@@ -129,6 +129,28 @@ write tone.raw {saves}
 """
 
 
+def decision_instants(time, early, threshold, edges):
+    """Last fall of a path's early phase before each capture edge, the instant
+    at which the bit captured there was decided. Each must lie between one and
+    two slots before its edge."""
+    falls = record.crossings(time, early, threshold, rising=False)
+    index = np.searchsorted(falls, edges) - 1
+    if np.any(index < 0):
+        raise spectrum.RecordError("a capture edge comes before any fall of the early phase")
+    instants = falls[index]
+    lead = (np.asarray(edges) - instants) / SLOT
+    if np.any((lead < 1) | (lead > 2)):
+        raise spectrum.RecordError(f"the early phase falls {lead.min():.2f} to {lead.max():.2f} slots "
+                                   "before the capture edges, not 1 to 2")
+    return instants
+
+
+def tone_phase_deg(values):
+    """Phase of the coherent tone in a record, in degrees."""
+    bins = np.fft.fft(np.asarray(values, dtype=float))
+    return float(np.degrees(np.angle(bins[spectrum.coherent_bin(TONE, len(values))])))
+
+
 def main():
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         if not os.environ.get(key):
@@ -177,21 +199,31 @@ def main():
     power = record.average_power(t, pairs, start, stop_record)
 
     # Run the model on the same stimulus. Its first kept decision, path A's,
-    # ends slot 33 after its reset; the transistors' ends half a slot before
-    # its capture edge, so the tone's phase lines up within a fraction of a slot.
+    # ends slot 33 after its reset. DOUTA at a capture edge holds the decision
+    # clocked at the fall of p2e that ended the previous odd slot, 1.5 slots
+    # earlier, so the record's own fall of p2e sets the tone's phase.
     say(f"model on the same stimulus at {corner}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     values, _ = model_parameters(folder / "blocks", say)
     compiled = model.compile_model(folder / "model", values)
-    first = capture_edges[DISCARD // 2] - SLOT / 2
-    phase = 2 * np.pi * TONE * (first - (MODEL_FIRST_SLOT + 1) * SLOT) + np.pi / 2
-    modelled = model.record(compiled, folder / "model", 2 * AMPLITUDE, TONE, SAMPLES, discard=DISCARD,
-                            phase=phase, seed=1, name="tone")
-    model_dbfs = spectrum.tone_dbfs(modelled, TONE, SAMPLES)
+    decided = decision_instants(t, data["v(xdut.p2e)"], vddd / 2, capture_edges)
+    readings = {}
+    for alignment, first in (("new", decided[DISCARD // 2]), ("old", capture_edges[DISCARD // 2] - SLOT / 2)):
+        phase = 2 * np.pi * TONE * (first - (MODEL_FIRST_SLOT + 1) * SLOT) + np.pi / 2
+        modelled = model.record(compiled, folder / "model", 2 * AMPLITUDE, TONE, SAMPLES, discard=DISCARD,
+                                phase=phase, seed=1, name=f"tone_{alignment}")
+        lead = (tone_phase_deg(modelled) - tone_phase_deg(kept) + 180) % 360 - 180
+        readings[alignment] = (spectrum.tone_dbfs(modelled, TONE, SAMPLES), lead)
+        say(f"{alignment} alignment: model tone {readings[alignment][0]:.4f} dBFS, "
+            f"{readings[alignment][1]:+.1f} deg from the transistors'")
+    model_dbfs = readings["new"][0]
 
     print(f"tone_dbfs = {tone_dbfs:.4f}")
     print(f"model_tone_dbfs = {model_dbfs:.4f}")
     print(f"agreement_db = {model_dbfs - tone_dbfs:.4f}")
+    print(f"agreement_old_alignment_db = {readings['old'][0] - tone_dbfs:.4f}")
+    print(f"model_phase_deg = {readings['new'][1]:.2f}")
+    print(f"model_phase_old_alignment_deg = {readings['old'][1]:.2f}")
     print(f"stf_error_db = {stf_error:.4f}")
     print(f"image_dbc = {image:.2f}")
     print(f"swing1_mv = {limits['swing1_mv']:.1f}")
