@@ -206,9 +206,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     values, _ = model_parameters(folder / "blocks", say)
     compiled = model.compile_model(folder / "model", values)
-    decided = decision_instants(t, data["v(xdut.p2e)"], vddd / 2, capture_edges)
+    decided = decision_instants(t, data["v(xdut.p2e)"], vddd / 2, capture_edges[DISCARD // 2:])
     readings = {}
-    for alignment, first in (("new", decided[DISCARD // 2]), ("old", capture_edges[DISCARD // 2] - SLOT / 2)):
+    for alignment, first in (("new", decided[0]), ("old", capture_edges[DISCARD // 2] - SLOT / 2)):
         phase = 2 * np.pi * TONE * (first - (MODEL_FIRST_SLOT + 1) * SLOT) + np.pi / 2
         modelled = model.record(compiled, folder / "model", 2 * AMPLITUDE, TONE, SAMPLES, discard=DISCARD,
                                 phase=phase, seed=1, name=f"tone_{alignment}")
