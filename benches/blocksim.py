@@ -879,12 +879,33 @@ def ota(folder):
 
 # First resonator paths
 
+def trim_weights(network, caps):
+    """Path B's sampling capacitance added by each trim group, bit 0 first.
+
+    The groups go to the bottom plate or to VCM, so the capacitance is the
+    sum of the 0000b value and the weights of the bits that are set. Every
+    code is checked against that sum.
+    """
+    zero = sampling_capacitance(network, caps, "b", 0)
+    weights = [sampling_capacitance(network, caps, "b", 1 << bit) - zero for bit in range(4)]
+    for code in range(16):
+        summed = zero + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        solved = sampling_capacitance(network, caps, "b", code)
+        if abs(solved - summed) > 1e-6 * abs(weights[0]):
+            raise SimulationError(f"code {code:04b} gives {solved:.6e} F where its groups add to {summed:.6e} F")
+    return weights
+
+
 def paths(folder, settings=FAST):
     """Path A and path B of RES1 on this run's mismatch draw, at mid-code.
 
-    cs_a, cs_b, trim_step (F per LSB), ch_a, ch_b (F), tau_a, tau_b (s),
-    track_gain_a, track_gain_b, delay_a, delay_b (s from the nominal slot end),
-    and the path figures of res1_paths in their printed units.
+    cs_a, cs_b, trim_w3 to trim_w0 (F, each trim group's weight), ch_a, ch_b
+    (F), tau_a, tau_b (s), track_gain_a, track_gain_b, delay_a, delay_b (s
+    from the nominal slot end), reach_low_lsb and reach_high_lsb (codes 0000b
+    and 1111b from mid-code, in average steps), mismatch_trim_reach (the
+    mismatch along the trim's direction against the reach of the end code on
+    its side, so the end codes are -1 and +1), and the path figures of
+    res1_paths in their printed units.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -903,10 +924,17 @@ def paths(folder, settings=FAST):
     caps = result["caps"]
     track = result["track"]
     lsb = result["lsb"]
+    weights = trim_weights(network, caps)
+    reach = result["reach"]
+    needed = result["along"] / result["to_seconds"]
+    end = reach[0b0000] if needed < 0 else reach[0b1111]
     return {
         "cs_a": result["replica"],
         "cs_b": result["trimmed"][MID_CODE],
-        "trim_step": lsb * result["replica"],
+        **{f"trim_w{bit}": weights[bit] for bit in range(4)},
+        "reach_low_lsb": reach[0b0000] / lsb if lsb > 0 else float("nan"),
+        "reach_high_lsb": reach[0b1111] / lsb if lsb > 0 else float("nan"),
+        "mismatch_trim_reach": needed / abs(end) if abs(end) > 0 else float("nan"),
         "ch_a": storage_capacitance(network, caps, "a"),
         "ch_b": storage_capacitance(network, caps, "b"),
         "tau_a": -np.angle(track["a"]) / OMEGA,

@@ -32,7 +32,8 @@ def model_parameters(folder, say):
         values |= {f"GAIN{number}": figures["gain"], f"LOOP{number}": figures["loop_gain"],
                    f"UNITY{number}": figures["unity_hz"], f"SLEW{number}": figures["slew_v_per_s"],
                    f"NOISE{number}": figures["noise_v_rms"]}
-    values |= {"CS1A": paths["cs_a"], "CS1B": paths["cs_b"], "TRIM_STEP": paths["trim_step"],
+    values |= {"CS1A": paths["cs_a"], "CS1B": paths["cs_b"], "TRIM_W3": paths["trim_w3"],
+               "TRIM_W2": paths["trim_w2"], "TRIM_W1": paths["trim_w1"], "TRIM_W0": paths["trim_w0"],
                "CH1A": paths["ch_a"], "CH1B": paths["ch_b"], "DELAY_A": paths["delay_a"],
                "DELAY_B": paths["delay_b"], "TAU_A": paths["tau_a"], "TAU_B": paths["tau_b"]}
     for name, value in sorted(values.items()):

@@ -8,10 +8,14 @@ module kerbp_model #(
     parameter real VREF = 0.6,
     parameter real TEMP_K = 300.15,
 
-    // first resonator, each path
+    // first resonator, each path, Cs1B at mid-code 1000b and the weight of
+    // each trim group
     parameter real CS1A = 0.5e-12,
     parameter real CS1B = 0.5e-12,
-    parameter real TRIM_STEP = 0.97e-15,
+    parameter real TRIM_W3 = 7.76e-15,
+    parameter real TRIM_W2 = 3.88e-15,
+    parameter real TRIM_W1 = 1.94e-15,
+    parameter real TRIM_W0 = 0.97e-15,
     parameter real CH1A = 2.5e-12,
     parameter real CH1B = 2.5e-12,
 
@@ -62,7 +66,6 @@ module kerbp_model #(
 
     localparam real K_BOLTZMANN = 1.380649e-23;
     localparam real PI = 3.14159265358979;
-    localparam int MID_CODE = 8;
 
     // state of each path: index 0 is path A, 1 is path B
     real    held1 [2];
@@ -133,8 +136,12 @@ module kerbp_model #(
         tracked = amplitude / $sqrt(1.0 + (omega * tau) ** 2) * $sin(omega * t + phase - lag);
     endfunction
 
+    // Each trim group goes to the bottom plate or to VCM, so Cs1B is its
+    // mid-code value moved by the weight of every bit that differs from 1000b.
     function real cs1(input bit path);
-        cs1 = path ? CS1B + (real'(trim) - MID_CODE) * TRIM_STEP : CS1A;
+        cs1 = path ? CS1B + (real'(trim[3]) - 1.0) * TRIM_W3 + real'(trim[2]) * TRIM_W2
+                     + real'(trim[1]) * TRIM_W1 + real'(trim[0]) * TRIM_W0
+                   : CS1A;
     endfunction
 
     always @(posedge clk or negedge rst_n) begin : loop

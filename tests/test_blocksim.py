@@ -103,3 +103,25 @@ def test_ngspice_log_problems_are_found():
                                "Warning: redefinition of .subckt kerbp_boost_n, ignored")
              if blocksim.PROBLEMS.search(line)]
     assert len(found) == 4
+
+
+def trim_network(groups):
+    """Both sides of both paths: a bottom-plate unit, the trim groups and
+    floating divider nodes tied to ground, each group's own value in F."""
+    network, values = [], {}
+    for side in blocksim.SIDES:
+        elements = [(f"cu_{side}", f"b{side}", f"s{side}", 490e-15),
+                    (f"ck_{side}", f"k{side}1", "0", 1e-15), (f"cm_{side}", f"m{side}", f"k{side}1", 1e-15)]
+        elements += [(f"cg{bit}_{side}", f"g{side}{bit}", f"s{side}", value) for bit, value in enumerate(groups)]
+        for name, first, second, value in elements:
+            network.append((name, first, second))
+            values[name] = value
+    return network, values
+
+
+def test_trim_weights_are_each_group_bit_zero_first():
+    network, values = trim_network([1.1e-15, 2.2e-15, 3.5e-15, 7.0e-15])
+    weights = blocksim.trim_weights(network, values)
+    assert weights == pytest.approx([1.1e-15, 2.2e-15, 3.5e-15, 7.0e-15], rel=1e-9)
+    middle = blocksim.sampling_capacitance(network, values, "b", blocksim.MID_CODE)
+    assert middle == pytest.approx(490e-15 + 7.0e-15, rel=1e-9)

@@ -57,6 +57,26 @@ def test_trim_ends_move_the_image_in_opposite_directions(tmp_path):
     assert np.real(low * np.conj(high)) < -0.8 * abs(low) * abs(high)
 
 
+@pytest.mark.parametrize("code", [0b0101, 0b1010, 0b0000])
+def test_each_trim_bit_adds_its_own_weight(tmp_path, code):
+    # Weights far from binary, so that a swapped or mid-code-linear bit gives other decisions
+    weights = {"TRIM_W3": 40e-15, "TRIM_W2": 4e-15, "TRIM_W1": 30e-15, "TRIM_W0": 11e-15}
+    compiled = model.compile_model(tmp_path, IDEAL | weights)
+    count, amplitude, tone, phase = 4000, 0.3, 10.76e6, 0.3
+    bits = model.record(compiled, tmp_path, amplitude, tone, count, phase=phase, code=code)
+    cs1b = model.DEFAULTS["CS1B"] + sum(weights[f"TRIM_W{bit}"] * ((code >> bit & 1) - (bit == 3))
+                                        for bit in range(4))
+    index = np.arange(count + 4)
+    x = amplitude / spectrum.FULL_SCALE_V * np.sin(2 * np.pi * tone * (index + 1) / FS + phase)
+    # The record starts one sample into the loop's, so the loop's even
+    # samples are the model's path B
+    decisions, _, _ = loop.run(x, g1=cs1b / model.DEFAULTS["CH1B"], g1_b=spectrum.G1)
+    assert np.array_equal(bits, decisions[1:1 + count])
+    linear = model.DEFAULTS["CS1B"] + (code - model.MID_CODE) * weights["TRIM_W0"]
+    decisions, _, _ = loop.run(x, g1=linear / model.DEFAULTS["CH1B"], g1_b=spectrum.G1)
+    assert not np.array_equal(bits, decisions[1:1 + count])
+
+
 def test_noise_follows_its_seed(tmp_path):
     compiled = model.compile_model(tmp_path, {})
     first, again, other = (model.record(compiled, tmp_path, 0.3, 10.76e6, 2000, seed=seed) for seed in (5, 5, 6))

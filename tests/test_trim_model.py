@@ -5,8 +5,8 @@ import pytest
 
 from kerbp import model, spectrum, trim
 
-# One code moves Cs1B by TRIM_STEP, so path B's g1 on input and DAC alike
-RATIO = model.DEFAULTS["TRIM_STEP"] / model.DEFAULTS["CS1B"]
+# Bit 0 of the code moves Cs1B by TRIM_W0, so path B's g1 on input and DAC alike
+RATIO = model.DEFAULTS["TRIM_W0"] / model.DEFAULTS["CS1B"]
 STEP_IMAGE = -RATIO * np.conj(1 - spectrum.linear_stf(trim.TONE_HZ)) / 2
 STEP_SECONDS = abs(STEP_IMAGE) / (np.pi * trim.TONE_HZ)
 
