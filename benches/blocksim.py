@@ -959,6 +959,69 @@ def paths(folder, settings=FAST):
     }
 
 
+# Comparator offsets
+
+ELEMENT = re.compile(r"^[a-z]\w*\s", re.I)
+SHARED_NODES = {"0", "gnd", "vddd"}
+
+
+def offset_deck(text, names=("a", "b")):
+    """The comparator offset bench with its circuit and its search made once
+    for each name, so that every comparator takes its own mismatch draw.
+    Elements on shared nodes alone are kept once, and the local nodes and the
+    measured names get the suffix _NAME."""
+    lines = text.splitlines()
+    try:
+        start, end = lines.index(".control"), lines.index(".endc")
+        tran = next(index for index in range(start, end) if lines[index].split()[:1] == ["tran"])
+    except (ValueError, StopIteration):
+        raise SimulationError("benches/comparator_offset.sp has no .control section with a tran line") from None
+    circuit = lines[1:start]
+    local = set()
+    for line in circuit:
+        if ELEMENT.match(line) and not line.lower().startswith("x"):
+            local |= {node.lower() for node in line.split()[1:3]}
+        elif line.lower().startswith("x"):
+            local |= {node.lower() for node in line.split()[1:-1] if "=" not in node}
+    local -= SHARED_NODES
+    measured = set(re.findall(r"^\s*(?:meas\s+tran|let)\s+(\w+)", "\n".join(lines[tran + 1:end]), re.M | re.I))
+    if not local or "offset_mv" not in measured:
+        raise SimulationError("benches/comparator_offset.sp has no local nodes or no offset_mv")
+
+    def renamed(line, name, words):
+        pattern = re.compile(r"(?<![\w.])(" + "|".join(map(re.escape, sorted(words, key=len, reverse=True)))
+                             + r")(?![\w.])", re.I)
+        return pattern.sub(lambda match: f"{match[1]}_{name}", line)
+
+    deck = [lines[0], *header()]
+    for line in circuit:
+        if ELEMENT.match(line) and set(re.findall(r"[\w.]+", line.lower())) & local:
+            first, rest = line.split(None, 1)
+            deck += [f"{first}_{name} {renamed(rest, name, local)}" for name in names]
+        else:
+            deck.append(line)
+    deck.append(".control")
+    for line in lines[start + 1:tran + 1]:
+        if line.split()[:1] == ["save"]:
+            line = "save " + " ".join(renamed(" ".join(line.split()[1:]), name, local) for name in names)
+        deck.append(line)
+    for name in names:
+        deck += [renamed(line, name, local | measured) for line in lines[tran + 1:end]]
+    deck += lines[end:]
+    return "\n".join(deck) + "\n"
+
+
+def comparator_offsets(folder):
+    """Trip point of each path's comparator on this run's mismatch draw, in V
+    of differential input (inp - inn), by the search of comparator_offset."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "benches" / "comparator_offset.sp").read_text()
+    values = printed(ngspice(offset_deck(text), "comparator_offset", folder))
+    trips = require(values, ["offset_mv_a", "offset_mv_b"], "comparator offset")
+    return {"a": 1e-3 * trips[0], "b": 1e-3 * trips[1]}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--reference", action="store_true",

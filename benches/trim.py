@@ -10,8 +10,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from kerbp import model, trim  # noqa: E402
+from kerbp import decimate, model, trim  # noqa: E402
 from parameters import cpu_seconds, model_parameters, run_folder  # noqa: E402
+
+PEAK_DBFS = -1
 
 
 def say(text):
@@ -47,12 +49,28 @@ def main():
         say(f"{corner}, sample {sample}: code {code:04b}, image {dbc(image):.1f} dBc ({image.real:+.3e} {image.imag:+.3e}j)")
     say(f"{corner}, sample {sample}: code {result.code:04b} after {result.records} records of the search")
 
+    # Take the peak-level SNDR at the code found, with this draw's comparator offsets
+    stream = model.record(compiled, folder / "model", model.dbfs_to_volts(PEAK_DBFS), model.SWEEP_TONE,
+                          model.SWEEP_SAMPLES, discard=model.SWEEP_DISCARD, code=result.code,
+                          seed=1000 * sample + 500, name="sndr")
+    sndr = decimate.sndr_db(stream, model.SWEEP_TONE)
+    say(f"{corner}, sample {sample}: SNDR {sndr:.2f} dB at {PEAK_DBFS:+d} dBFS, code {result.code:04b}")
+
     print(f"image_before_dbc = {dbc(before):.2f}")
     print(f"image_after_dbc = {dbc(after):.2f}")
     print(f"code = {result.code}")
     print(f"search_records = {result.records}")
     print(f"tester_ms = {1e3 * trim.tester_seconds(result.records):.3f}")
-    for name in ("mismatch_trim_lsb", "skew_ps", "delay_diff_ps", "cs_ratio_pct", "trim_lsb_ps"):
+    print(f"sndr_offsets_db = {sndr:.2f}")
+    names = ["mismatch_trim_reach", "mismatch_trim_lsb", "reach_low_lsb", "reach_high_lsb", "skew_ps",
+             "delay_diff_ps", "cs_ratio_pct", "trim_lsb_ps"]
+    if os.environ.get("SIGNOFF_SEED"):
+        names += ["offset_a_mv", "offset_b_mv"]
+    else:
+        say("no mismatch draw, so both comparators run without offset")
+    for name in names:
+        if name not in paths:
+            sys.exit(f"trim: the block simulations gave no {name}")
         print(f"{name} = {paths[name]:.4f}")
     print(f"predicted_image_dbc = {paths['image_before_dbc']:.2f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
