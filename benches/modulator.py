@@ -145,12 +145,6 @@ def decision_instants(time, early, threshold, edges):
     return instants
 
 
-def tone_phase_deg(values):
-    """Phase of the coherent tone in a record, in degrees."""
-    bins = np.fft.fft(np.asarray(values, dtype=float))
-    return float(np.degrees(np.angle(bins[spectrum.coherent_bin(TONE, len(values))])))
-
-
 def main():
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         if not os.environ.get(key):
@@ -206,24 +200,15 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     values, _ = model_parameters(folder / "blocks", say)
     compiled = model.compile_model(folder / "model", values)
-    decided = decision_instants(t, data["v(xdut.p2e)"], vddd / 2, capture_edges[DISCARD // 2:])
-    readings = {}
-    for alignment, first in (("new", decided[0]), ("old", capture_edges[DISCARD // 2] - SLOT / 2)):
-        phase = 2 * np.pi * TONE * (first - (MODEL_FIRST_SLOT + 1) * SLOT) + np.pi / 2
-        modelled = model.record(compiled, folder / "model", 2 * AMPLITUDE, TONE, SAMPLES, discard=DISCARD,
-                                phase=phase, seed=1, name=f"tone_{alignment}")
-        lead = (tone_phase_deg(modelled) - tone_phase_deg(kept) + 180) % 360 - 180
-        readings[alignment] = (spectrum.tone_dbfs(modelled, TONE, SAMPLES), lead)
-        say(f"{alignment} alignment: model tone {readings[alignment][0]:.4f} dBFS, "
-            f"{readings[alignment][1]:+.1f} deg from the transistors'")
-    model_dbfs = readings["new"][0]
+    first = decision_instants(t, data["v(xdut.p2e)"], vddd / 2, capture_edges[DISCARD // 2:])[0]
+    phase = 2 * np.pi * TONE * (first - (MODEL_FIRST_SLOT + 1) * SLOT) + np.pi / 2
+    modelled = model.record(compiled, folder / "model", 2 * AMPLITUDE, TONE, SAMPLES, discard=DISCARD,
+                            phase=phase, seed=1, name="tone")
+    model_dbfs = spectrum.tone_dbfs(modelled, TONE, SAMPLES)
 
     print(f"tone_dbfs = {tone_dbfs:.4f}")
     print(f"model_tone_dbfs = {model_dbfs:.4f}")
     print(f"agreement_db = {model_dbfs - tone_dbfs:.4f}")
-    print(f"agreement_old_alignment_db = {readings['old'][0] - tone_dbfs:.4f}")
-    print(f"model_phase_deg = {readings['new'][1]:.2f}")
-    print(f"model_phase_old_alignment_deg = {readings['old'][1]:.2f}")
     print(f"stf_error_db = {stf_error:.4f}")
     print(f"image_dbc = {image:.2f}")
     print(f"swing1_mv = {limits['swing1_mv']:.1f}")

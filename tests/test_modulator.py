@@ -40,9 +40,3 @@ def test_capture_before_any_fall_fails():
     with pytest.raises(spectrum.RecordError):
         modulator.decision_instants(time, wave, 0.9, [0.3 * SLOT, 5.5 * SLOT])
 
-
-def test_tone_phase_of_a_known_sine():
-    count = modulator.SAMPLES
-    index = np.arange(count)
-    values = np.cos(2 * np.pi * modulator.TONE * index / spectrum.FS - np.radians(30))
-    assert modulator.tone_phase_deg(values) == pytest.approx(-30, abs=0.01)
