@@ -78,23 +78,52 @@ corner and on the same mismatch draw (``benches/blocksim.py``):
    * - NOISE1, NOISE2
      - Output noise of one transfer, rms
      - ``.noise``, default solver
-   * - CS1A, CS1B, TRIM_STEP, CH1A, CH1B
-     - RES1's capacitors per path at mid-code and the trim step
+   * - CS1A, CS1B, CH1A, CH1B
+     - RES1's capacitors per path, Cs1B at mid-code 1000b
+     - the extracted array's capacitances on this draw
+   * - TRIM_W3, TRIM_W2, TRIM_W1, TRIM_W0
+     - Cs1B added by each trim group, from TRIM[3] down
      - the extracted array's capacitances on this draw
    * - DELAY_A, DELAY_B, TAU_A, TAU_B
      - Each path's sampling instant and tracking time constant
      - the phase generator's transient and the sampling network's ac runs
+   * - OFFSET_A, OFFSET_B
+     - Added to y2 before each path's comparator decides, the comparator's
+       trip point negated
+     - the search of ``comparator_offset``, both comparators in one deck,
+       only in a run with a mismatch draw
    * - TEMP_K
      - kT/C
      - the corner
 
-RES2's capacitors stay at their drawn ratio, 0.25, because its path mismatch
-reaches the output through RES1's gain and the loop. The benches run the
-comparators without offset (OFFSET_A and OFFSET_B are 0). By the loop
-equations a 20 mV offset costs about 2.4 dB of in-band SNDR, and
-``comparator_offset`` holds every draw within 20 mV. Switch charge
-injection, the input-dependent charge of U2 in the design review, clock
-jitter and the comparators' metastability are not modelled.
+Each trim group of Cs1B switches between the bottom plate and VCM, so path
+B's sampling capacitance is exactly the sum of its value at 0000b and the
+weights of the bits that are set. The block simulation takes each weight
+from the codes 0001b, 0010b, 0100b and 1000b and checks all 16 codes against
+the sum. On the extracted array at tt the weights are 8.00, 3.61, 1.81 and
+1.01 fF from TRIM[3] down, and codes 0000b and 1111b sit at -8.32 and +6.68
+average steps from mid-code (both draws of ``signoff sim signoff/kerbp.toml
+trim --corner tt --samples 2 -j 2`` at commit bd8983d, 2026-12-23). A model
+that moved Cs1B by equal steps about 1000b would put every code below 1000b
+a third of a step high.
+The rows ``res1_trim_reach`` and ``res1_trim_span`` therefore read the
+mismatch along the trim's direction as a fraction of the reach of the end
+code on its side (``mismatch_trim_reach``, 0000b for a negative mismatch and
+1111b for a positive one), so -1 and +1 are the draw's own end codes.
+
+The comparator offset printed by ``comparator_offset`` is the differential
+input (inp minus inn, the RES2 output) at which the comparator trips, and
+it decides high above it. The model decides high when y2 plus OFFSET is
+positive, so OFFSET_A and OFFSET_B are the two trip points negated. The
+trim bench finds both on its own draw, in one deck that repeats the search
+for each comparator, and prints the model's SNDR at -1 dBFS with them
+(``sndr_offsets_db``) at the code that the search found. The ``model`` and
+``modulator`` benches have no mismatch draw and run the comparators
+without offset. By the loop equations a 20 mV offset costs about 2.4 dB of
+in-band SNDR, and ``comparator_offset`` holds every draw within 20 mV.
+
+Switch charge injection, the input-dependent charge of U2 in the design
+review, clock jitter and the comparators' metastability are not modelled.
 
 ``kerbp/model.py`` also embeds a typical set, the figures of these
 simulations at tt, which ``make model`` runs with no simulator other than
