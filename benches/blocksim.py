@@ -970,12 +970,33 @@ def ota(folder):
 
 # First resonator paths
 
+def trim_weights(network, caps):
+    """Path B's sampling capacitance added by each trim group, bit 0 first.
+
+    The groups go to the bottom plate or to VCM, so the capacitance is the
+    sum of the 0000b value and the weights of the bits that are set. Every
+    code is checked against that sum.
+    """
+    zero = sampling_capacitance(network, caps, "b", 0)
+    weights = [sampling_capacitance(network, caps, "b", 1 << bit) - zero for bit in range(4)]
+    for code in range(16):
+        summed = zero + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        solved = sampling_capacitance(network, caps, "b", code)
+        if abs(solved - summed) > 1e-6 * abs(weights[0]):
+            raise SimulationError(f"code {code:04b} gives {solved:.6e} F where its groups add to {summed:.6e} F")
+    return weights
+
+
 def paths(folder, settings=FAST):
     """Path A and path B of RES1 on this run's mismatch draw, at mid-code.
 
-    cs_a, cs_b, trim_step (F per LSB), ch_a, ch_b (F), tau_a, tau_b (s),
-    track_gain_a, track_gain_b, delay_a, delay_b (s from the nominal slot end),
-    and the path figures of res1_paths in their printed units.
+    cs_a, cs_b, trim_w3 to trim_w0 (F, each trim group's weight), ch_a, ch_b
+    (F), tau_a, tau_b (s), track_gain_a, track_gain_b, delay_a, delay_b (s
+    from the nominal slot end), reach_low_lsb and reach_high_lsb (codes 0000b
+    and 1111b from mid-code, in average steps), mismatch_trim_reach (the
+    mismatch along the trim's direction against the reach of the end code on
+    its side, so the end codes are -1 and +1), and the path figures of
+    res1_paths in their printed units.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -994,10 +1015,17 @@ def paths(folder, settings=FAST):
     caps = result["caps"]
     track = result["track"]
     lsb = result["lsb"]
+    weights = trim_weights(network, caps)
+    reach = result["reach"]
+    needed = result["along"] / result["to_seconds"]
+    end = reach[0b0000] if needed < 0 else reach[0b1111]
     return {
         "cs_a": result["replica"],
         "cs_b": result["trimmed"][MID_CODE],
-        "trim_step": lsb * result["replica"],
+        **{f"trim_w{bit}": weights[bit] for bit in range(4)},
+        "reach_low_lsb": reach[0b0000] / lsb if lsb > 0 else float("nan"),
+        "reach_high_lsb": reach[0b1111] / lsb if lsb > 0 else float("nan"),
+        "mismatch_trim_reach": needed / abs(end) if abs(end) > 0 else float("nan"),
         "ch_a": storage_capacitance(network, caps, "a"),
         "ch_b": storage_capacitance(network, caps, "b"),
         "tau_a": -np.angle(track["a"]) / OMEGA,
@@ -1020,6 +1048,69 @@ def paths(folder, settings=FAST):
         "mismatch_trim_lsb": result["along"] / (lsb * result["to_seconds"]) if lsb > 0 else float("nan"),
         "image_before_dbc": 20 * np.log10(abs(result["mismatch"]) / 2),
     }
+
+
+# Comparator offsets
+
+ELEMENT = re.compile(r"^[a-z]\w*\s", re.I)
+SHARED_NODES = {"0", "gnd", "vddd"}
+
+
+def offset_deck(text, names=("a", "b")):
+    """The comparator offset bench with its circuit and its search made once
+    for each name, so that every comparator takes its own mismatch draw.
+    Elements on shared nodes alone are kept once, and the local nodes and the
+    measured names get the suffix _NAME."""
+    lines = text.splitlines()
+    try:
+        start, end = lines.index(".control"), lines.index(".endc")
+        tran = next(index for index in range(start, end) if lines[index].split()[:1] == ["tran"])
+    except (ValueError, StopIteration):
+        raise SimulationError("benches/comparator_offset.sp has no .control section with a tran line") from None
+    circuit = lines[1:start]
+    local = set()
+    for line in circuit:
+        if ELEMENT.match(line) and not line.lower().startswith("x"):
+            local |= {node.lower() for node in line.split()[1:3]}
+        elif line.lower().startswith("x"):
+            local |= {node.lower() for node in line.split()[1:-1] if "=" not in node}
+    local -= SHARED_NODES
+    measured = set(re.findall(r"^\s*(?:meas\s+tran|let)\s+(\w+)", "\n".join(lines[tran + 1:end]), re.M | re.I))
+    if not local or "offset_mv" not in measured:
+        raise SimulationError("benches/comparator_offset.sp has no local nodes or no offset_mv")
+
+    def renamed(line, name, words):
+        pattern = re.compile(r"(?<![\w.])(" + "|".join(map(re.escape, sorted(words, key=len, reverse=True)))
+                             + r")(?![\w.])", re.I)
+        return pattern.sub(lambda match: f"{match[1]}_{name}", line)
+
+    deck = [lines[0], *header()]
+    for line in circuit:
+        if ELEMENT.match(line) and set(re.findall(r"[\w.]+", line.lower())) & local:
+            first, rest = line.split(None, 1)
+            deck += [f"{first}_{name} {renamed(rest, name, local)}" for name in names]
+        else:
+            deck.append(line)
+    deck.append(".control")
+    for line in lines[start + 1:tran + 1]:
+        if line.split()[:1] == ["save"]:
+            line = "save " + " ".join(renamed(" ".join(line.split()[1:]), name, local) for name in names)
+        deck.append(line)
+    for name in names:
+        deck += [renamed(line, name, local | measured) for line in lines[tran + 1:end]]
+    deck += lines[end:]
+    return "\n".join(deck) + "\n"
+
+
+def comparator_offsets(folder):
+    """Trip point of each path's comparator on this run's mismatch draw, in V
+    of differential input (inp - inn), by the search of comparator_offset."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "benches" / "comparator_offset.sp").read_text()
+    values = printed(ngspice(offset_deck(text), "comparator_offset", folder))
+    trips = require(values, ["offset_mv_a", "offset_mv_b"], "comparator offset")
+    return {"a": 1e-3 * trips[0], "b": 1e-3 * trips[1]}
 
 
 def main():
