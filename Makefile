@@ -3,7 +3,7 @@
 PYTHON ?= $(shell [ -x .venv/bin/python ] && echo .venv/bin/python || echo python3)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build encoder gds test model tables tone crossings mismatch signoff clean
+.PHONY: all build encoder gds test model typical tables tone crossings mismatch signoff clean
 
 all: build
 
@@ -24,9 +24,15 @@ build/gds/kerbp_res1_caps.gds: layout/kerbp_res1_caps.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the model on its embedded typical parameters: SNDR against input level
+# the model on its typical parameters (kerbp/typical.json): SNDR against input level
 model:
 	$(PYTHON) -m kerbp.model
+
+# the typical parameters, written from the model bench's block simulations at tt
+typical: build
+	rm -rf build/typical
+	signoff sim signoff/kerbp.toml model --corner tt --out build/typical
+	$(PYTHON) benches/typical.py build/typical/spec/model/tt/command.log
 
 # sizing tables, recorded in tables/ (not a CI step)
 tables:

@@ -33,10 +33,20 @@ def main():
     if level == model.SWEEP_LEVELS_DBFS[-1]:
         say("the SNDR still rises at the highest level of the sweep")
 
+    # Sweep the tone position
+    positions = model.position_sweep(compiled, folder / "model", report=lambda text: say(f"{corner}: {text}"))
+    with open(folder / "positions.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["tone_hz", "peak_sndr_db", "level_dbfs"])
+        writer.writerows(positions)
+    worst = min(positions, key=lambda row: row[1])
+
     print(f"peak_sndr_db = {peak:.2f}")
     print(f"peak_level_dbfs = {level:.1f}")
     print(f"sndr_m6dbfs_db = {dict(rows)[-6]:.2f}")
     print(f"dynamic_range_db = {dynamic_range:.2f}")
+    print(f"position_worst_sndr_db = {worst[1]:.2f}")
+    print(f"position_worst_mhz = {worst[0] / 1e6:.4f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 

@@ -1,6 +1,7 @@
 """The kerbp real-number model, compiled and run in Icarus Verilog."""
 
 import argparse
+import json
 import shutil
 import subprocess
 import tempfile
@@ -23,10 +24,14 @@ SWEEP_LEVELS_DBFS = (-70, -50, -30, -20, -10, -6, -4, -3, -2, -1, 0)
 LOW_LEVELS_DBFS = (-70, -50, -30)
 SWEEP_SEED = 7
 
-# Typical parameters, embedded so that the model runs without a simulation:
-# the figures of the block simulations at tt, 27 C (benches/blocksim.py),
-# with no mismatch.
-DEFAULTS = {
+# tone positions across the channel; the loop's third harmonic folds to
+# fs/4 - 3 offset, into the channel for tones near fs/4
+POSITION_TONES = tuple(10.61e6 + 22.5e3 * step for step in range(9))
+POSITION_LEVELS_DBFS = (-3, -2, -1)
+
+# Nominal values of every parameter: the design's capacitors and an
+# amplifier close to the transistors'. The typical set below replaces most.
+NOMINAL = {
     "FS": 42.8e6,
     "VREF": FULL_SCALE_V,
     "TEMP_K": 300.15,
@@ -69,6 +74,26 @@ DEFAULTS = {
 
 class ModelError(RuntimeError):
     """The model could not be compiled or run."""
+
+
+TYPICAL_FILE = Path(__file__).resolve().parent / "typical.json"
+
+
+def load_typical(path=TYPICAL_FILE):
+    """The typical parameters that `make typical` wrote, and the run they came from."""
+    try:
+        document = json.loads(Path(path).read_text())
+        run, parameters = document["run"], document["parameters"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ModelError(f"no typical parameter set in {path}: {error}") from None
+    unknown = set(parameters) - set(NOMINAL)
+    if unknown or not parameters:
+        raise ModelError(f"{path} holds parameters the model lacks: {sorted(unknown)}")
+    return {name: float(value) for name, value in parameters.items()}, run
+
+
+TYPICAL, TYPICAL_RUN = load_typical()
+DEFAULTS = NOMINAL | TYPICAL
 
 
 def _tool(name):
@@ -155,6 +180,25 @@ def sweep(compiled, folder, report=print):
     return rows
 
 
+def position_sweep(compiled, folder, report=print):
+    """Peak SNDR at each tone position, the best over the levels near the
+    peak, as (tone, SNDR, level) rows."""
+    from .decimate import sndr_db
+
+    rows = []
+    for tone in POSITION_TONES:
+        best = None
+        for level in POSITION_LEVELS_DBFS:
+            stream = record(compiled, folder, dbfs_to_volts(level), tone, SWEEP_SAMPLES, discard=SWEEP_DISCARD,
+                            seed=SWEEP_SEED, name=f"position_{tone / 1e3:.1f}k_{-level}")
+            reading = sndr_db(stream, tone)
+            if best is None or reading > best[0]:
+                best = (reading, level)
+        rows.append((tone, *best))
+        report(f"{tone / 1e6:.4f} MHz: peak SNDR {best[0]:.2f} dB at {best[1]:+d} dBFS")
+    return rows
+
+
 def peak_and_range(rows):
     """Peak SNDR, its level, and the dynamic range: the mean of SNDR less
     level over the low levels, where the SNDR follows the level dB for dB."""
@@ -171,7 +215,7 @@ def main():
     parser.parse_args()
     started = time.time()
     with tempfile.TemporaryDirectory() as folder:
-        print("kerbp model, typical parameters embedded in kerbp/model.py", flush=True)
+        print(f"kerbp model, typical parameters of {TYPICAL_RUN}", flush=True)
         compiled = compile_model(folder)
         rows = sweep(compiled, folder, report=lambda text: print(f"  {text}", flush=True))
         peak, level, dynamic_range = peak_and_range(rows)

@@ -6,26 +6,26 @@
 * reference diode for the ibn current, 5 uA/um like every NMOS mirror
 xbn ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS bias diode and its feed, 10 uA at 2.5 uA/um, L as the PMOS sources
+* PMOS bias diode and its feed, 10 uA at 2.5 uA/um like the PMOS sources
 xbpfeed vbp ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbpdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpdiode vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * booster reference for the NMOS cascode sources
 * vrn is the VDS of the triode device in a self-cascode, so it follows the
 * sink VDSAT over process and temperature, not the poly sheet resistance
-xvrnsrc vrng vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvrnsrc vrng vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * diode, 0.8 uA/um, near weak inversion
 xvrntop vrng vrng vrn vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=6 ad=1.74 as=2.32 pd=1.74 ps=6.32
-* triode, long for vrn 0.29 V at ss_cold to 0.40 V at ff_hot, about 100 mV above the sink VDSAT
+* triode, long for vrn 0.29 V at ss_cold and -40 C to 0.41 V at 85 C, 95 to 145 mV above the sink VDSAT
 xvrnbot vrn vrng vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * booster reference for the PMOS cascode sources and the booster cascode bias
-* The same self-cascode in lvt puts vrp 0.32 to 0.43 V below vdda, 105 to
-* 155 mV above the source VDSAT, and vbpc one diode VGS below vrp.
+* The same self-cascode in lvt puts vrp 0.23 to 0.31 V below vdda, 75 to
+* 110 mV above the source VDSAT, and vbpc one diode VGS below vrp.
 * diode, 10 uA/um, narrow so the booster folding sources keep 170 mV of margin
 xvrpdiode vbpc vbpc vrp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * triode, lvt because its gate sits only one lvt VGS below vrp
-xvrpbot vrp vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvrpbot vrp vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvrpsink vbpc ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail, 500 uA at 5 uA/um, gm/ID 12.6 and 128 mV VDSAT, 146 mV margin at ss_cold
@@ -36,10 +36,11 @@ xtail tail ibn vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50 ad=14.5 as=15.0
 xinp xpn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=91.6 ps=91.6
 xinn xpp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=91.6 ps=91.6
 
-* PMOS current sources, about 480 uA each at 2 uA/um, L of 1 um for gm/ID 7.3
-* and 240 mV VDSAT at tt: their noise falls with their gm
-xsrcp xpp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=1.0 nf=60 ad=34.8 as=35.96 pd=17.4 ps=25.98
-xsrcn xpn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=1.0 nf=60 ad=34.8 as=35.96 pd=17.4 ps=25.98
+* PMOS current sources, about 480 uA each at 2 uA/um, gm/ID 10.4 and 170 mV VDSAT.
+* A 1 um length cut their noise by less than 0.1 dB at ff_hot and starved the
+* PMOS booster of headroom at ss_cold and 85 C, so they stay short.
+xsrcp xpp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=17.4 ps=25.98
+xsrcn xpn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=17.4 ps=25.98
 
 * PMOS cascodes, about 230 uA at 1.9 uA/um, lvt for headroom at the upper swing end
 xcpp outp gpp xpp vdda sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=3.48 ps=24.06
