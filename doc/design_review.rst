@@ -200,3 +200,63 @@ were not simulated in that review.
      - The reason given for the larger step did not follow from the plan's own conversion, by which the four-unit divider already spanned -15 to +13 ps.
      - The plan's conversion took the schematic step. On the drawn array the four-unit divider gave 0.078% of Cs, about 1.0 ps at ss_cold, because the chain's inner nodes carry parasitics and the other side couples into the summing plates. The two-unit divider gives 0.20% (2.6 ps at ss_cold) on the extracted array.
      - ``res1_caps`` and ``res1_paths`` (``trim_lsb_pct``, ``trim_lsb_ps``, ``span_low_ps``, ``span_high_ps``) at every corner.
+
+Review of the model, the trim and the drawn array
+-------------------------------------------------
+
+After the specification was built, two reviewers who had no part in the work
+read the model, its block simulations, the trim and decimation code, the
+drawn array and the configurations, with single-thread model runs and
+``.noise`` probes of the block simulations' own decks at tt. No transistor
+transient or Monte Carlo was run in that review. The runs named below are
+``signoff sim signoff/kerbp.toml BENCH --corner C`` on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - high
+     - ``ota_ac`` loaded each OTA with 1.30 pF (RES1) and 1.04 pF (RES2) of storage a side through ``kerbp_tg``, where the design has 2.56 and 2.0 pF through ``kerbp_tg_wide``. The rows ``ota_gain`` to ``booster_stability`` and every amplifier parameter of the model came from that load, and the noise split between the storage pair and the summing node used a feedback factor of 0.555.
+     - ``ota_ac`` now places, for each OTA, its resonator's own networks as the design wires them in mid-p1: the drawn array (its extraction in every run), the storage, transfer, DAC, input, trim and reset switches of both paths, the next stage's input network, the comparators on OTA2 and the estimated wire loads. The capacitive feedback factor of OTA1 is then 0.615, not the 0.71 that the review estimated, because the summing node carries 1.07 pF of its own, most of it the gates of the wide summing-side storage switches. Those switches are now plain ``kerbp_tg`` gates (they pass vcmi, not the signal), which raises the factor to 0.656.
+     - ``ota_ac`` at tt, ss_cold and ff_hot: gain 85.5 dB or more, loop phase margin 70.4 deg or more, common-mode 62.2 deg, booster 55.6 deg. ``model`` at every corner.
+   * - V2
+     - medium
+     - The model's embedded typical parameters were not those of the block simulations at tt (NOISE1 100 against 329 uV, UNITY1 150 against 96 MHz), so ``make model`` printed 77.5 dB where the transistors gave 72.9 dB, and the trim's known-answer tests ran with three to five times too little noise.
+     - ``make typical`` runs the model bench at tt and writes ``kerbp/typical.json`` with the run that made it (``benches/typical.py``). The model, ``make model`` and the tests take their defaults from it, and ``make model`` prints the run.
+     - ``make model``; ``tests/test_trim_model.py`` on the generated set.
+   * - V3
+     - medium
+     - ``res1_paths`` ran its sharing runs after its transient, whose last point can hold a different operating point.
+     - The tracking and sharing runs and the capacitance read-back run as their own deck from a fresh operating point, the trim bench's block simulation. On seeds 1 and 2 at tt the figures are unchanged at the bench's settings (share_a 0.3862, skew_ps -2.8971). ``make mismatch`` was not run again: a sample now costs 3.9 CPU minutes, 20 CPU hours for 300 samples, so the 100-sample tables in doc/corners.rst still come from the old order, and the CI trim bench's 40 draws a corner carry the same path figures from a fresh operating point.
+     - ``res1_paths`` at tt, seeds 1 and 2; ``trim`` at every corner in CI.
+   * - V4
+     - medium
+     - The model ran both comparators at zero offset while each trim draw has two offsets of its own.
+     - The trim bench's block simulations run the offset search of ``comparator_offset`` on two comparators of the draw and give the model OFFSET = -trip for each path. The bench prints the offsets and the SNDR at -1 dBFS with them (``sndr_offsets_db``).
+     - ``trim`` at every corner; ``tests/test_offsets.py`` checks the sign bit-exact against the loop equations.
+   * - V5
+     - low
+     - The model counted the kT/C of the input sampling only, integrated the amplifier noise with its flicker part from 1 kHz, and left out the summing node's charge carried into the next transfer.
+     - The held noise is now measured directly in ``.noise`` across the connected storage pair, with every switch of the transfer in place, so the transfer's own switch noise is in it and only the input sampling adds kT/C. Each noise figure drops its flicker part (the density below fs/4 above its value at fs/4), which stays near DC and never reaches the channel. The summing node's noise times Cp/Ch is carried into the other path's next transfer (CARRY1, 45 uV at tt against 71 uV kept).
+     - ``model`` at every corner (``held_v_rms``, ``carried_v_rms`` and the flicker parts in the block simulations); ``res1_noise``.
+   * - V6
+     - low
+     - The modulator bench aligned the model's stimulus to a decision half a slot before the capture edge, where DOUTA holds the one 1.5 slots before, so the model's tone led by about 91 deg.
+     - The path A decision instant is the last fall of p2e before each capture edge, taken from the record. On one record at tt the model's tone moved from +93.9 to +1.4 deg against the transistors', and ``agreement_db`` from +0.056 to -0.191 dB.
+     - ``modulator`` at every corner (``agreement``); ``tests/test_modulator.py``.
+   * - V7
+     - low
+     - The model moved Cs1B linearly about mid-code while the drawn trim puts 0000b at -8.32 and 1111b at +6.68 average steps.
+     - The model takes each trim group's weight (TRIM_W3 to TRIM_W0) from the draw's capacitances. The rows ``res1_trim_reach`` and ``res1_trim_span`` hold the mismatch as a part of the real reach of the end code on its side (``mismatch_trim_reach``, -1 to +1).
+     - ``trim`` at every corner; ``tests/test_model.py`` checks each bit against the loop equations.
+   * - V8
+     - low
+     - The timing run kept the fall that ends slot 3, so DELAY_B averaged two slots and DELAY_A one.
+     - Falls are kept by their slot index.
+     - ``model`` and ``trim`` at every corner.

@@ -339,27 +339,45 @@ Slope of a slow amplifier read as a broken deck
   then reads a peak SNDR of 62.3 dB at tt, 51.2 dB at ss_cold and 61.5 dB
   at ff_hot (the fault's runs in the CI run of commit 3edf5d1).
 
+Storage load of the amplifier bench
+  Found while the block simulations were written: ``benches/ota_ac.sp``
+  placed storage capacitors of 1.30 pF (RES1) and 1.04 pF (RES2) a side, where
+  the drawn array has 2.56 pF at tt and the RES2 schematic 2.0 pF, so the
+  amplifier rows and the model's amplifier parameters came from a lighter
+  load than the design's. Fix: the bench now places each resonator's own
+  networks in mid-p1 (design review, V1).
+
+Summing node heavier than planned
+  Found with the corrected amplifier bench: the capacitive feedback factor of
+  OTA1 is 0.615 at tt, where the review had estimated about 0.71. The
+  summing node carries 1.07 pF besides Cs and Ch, most of it the channels of
+  the wide storage switches on the summing side. The storage pair keeps
+  0.385 of the amplifier's output noise, and the summing node carries
+  another 0.26 of it into the next transfer (doc/model.rst). Fix: the
+  summing-side storage switches of RES1 pass only vcmi and are now plain
+  ``kerbp_tg`` gates, which gives 0.656, and OTA1's sinks and input pair
+  were resized for noise (doc/ota.rst).
+
+OTA1 gain at ss_cold and 85 C with long PMOS sources
+  A first noise resize also gave the PMOS sources of OTA1 a length of 1 um
+  (gm/ID 7.3). ``ota_ac`` then read 73.9 dB at ss_cold and 85 C, under the
+  75 dB of ``ota_gain``, because the lower vrp left the PMOS booster's output
+  near its floor and its loop gain fell from 39 to 20 dB. The longer sources
+  had cut the noise at ff_hot by only 0.1 dB. Fix: the sources stay at
+  0.5 um, and the gain is 85.5 dB there.
+
+Sharing runs after the transient in ``res1_paths``
+  Found the same way: the sharing ac runs of ``res1_paths`` took their
+  operating point after the transient, where it can settle elsewhere. At
+  reltol 1e-5 with a 2 ps bound, share_a moved from 0.3862 to 0.3746 and
+  skew_ps by 0.49 ps on seed 1 at tt. Fix: they run as their own deck
+  (design review, V3).
+
 Open
 ----
 
-Storage load of the amplifier bench
-  Found while the block simulations were written: ``benches/ota_ac.sp``
-  places storage capacitors of 1.30 pF (RES1) and 1.04 pF (RES2) a side, where
-  the drawn array has 2.56 pF at tt and the RES2 schematic 2.0 pF. With them
-  doubled at tt, the loop gain rose by 29% (OTA1) and 33% (OTA2), the slew
-  rate fell by 23% and 29%, the output noise by 16% and 21%, and the phase
-  margin by up to 1.5 deg. The rows ``ota_gain`` to ``booster_stability`` and
-  the model's amplifier parameters therefore come from a lighter load than
-  the design's (figures from a run of the block simulations with the load
-  doubled, schematic, tt, 2026-12-23). Not corrected yet; listed in
-  ``signoff/pending``. In an Icarus run of the model on its first typical
-  parameters, a slew rate of 60 V/us in place of 300 V/us moved the SNDR at
-  -6 and -3 dBFS by 0.3 dB or less.
-
-Sharing runs after the transient in ``res1_paths``
-  Found the same way: the sharing ac runs of ``res1_paths`` take their
-  operating point after the transient, where it can settle elsewhere. At
-  reltol 1e-5 with a 2 ps bound, share_a moved from 0.3862 to 0.3746 and
-  skew_ps by 0.49 ps on seed 1 at tt. The block simulations of the trim bench
-  take a fresh operating point. Not corrected yet; listed in
-  ``signoff/pending``.
+Mismatch tables from the old order
+  ``make mismatch`` was not run again after the fix of the sharing runs,
+  because a sample of ``res1_paths`` now costs about 3.9 CPU minutes, 20 CPU
+  hours for 100 samples at each corner. The tables of doc/corners.rst come
+  from the run of commit 0fd4706.

@@ -41,15 +41,22 @@ image of omega dt / 2 at fs/2 minus the tone.
 Noise
 -----
 
-Every sampling of a Cs adds kT/C noise, 2kT/Cs differential, at the corner's
-temperature. Every transfer adds the amplifier's output noise n, the rms of
-``.noise`` over its band with the transfer switches in place, to the output
-that RES2 or the comparator samples. When the storage switches open, beta n
-of it sits on the summing node (beta = T/A, the feedback factor), so the
-storage pair keeps (1 - beta) n. That part enters the resonator's state like
-an input sample and is not shaped by the loop. ngspice has no periodic noise
-analysis, so the amplifier's figure is an estimate from a small-signal
-analysis of the transfer phase, not a noise figure of the clocked circuit.
+The input sampling of every Cs adds kT/C noise, 2kT/Cs differential, at the
+corner's temperature. Every transfer adds one draw n of the amplifier's
+output noise (NOISE) to the output that RES2 or the comparator samples. The
+same draw scaled to KEPT stays on the storage pair when its switches open,
+and scaled to CARRY enters the other path's next transfer, because the
+summing node's own capacitance Cp holds the summing-node noise and hands
+that charge to Ch. All three come from ``.noise`` of the transfer
+configuration with every switch in place (doc/ota.rst): KEPT across the
+connected storage pair, CARRY as Cp/Ch times the summing-node noise. The
+transfer's own switch noise is therefore in KEPT, and only the input
+sampling adds kT/C. Each figure leaves out its flicker part, the density
+below fs/4 above its value at fs/4, which stays near DC and never reaches
+the channel. ngspice has no periodic noise analysis, so these figures are
+estimates from a small-signal analysis of the transfer phase, not noise
+figures of the clocked circuit. The bench ``res1_noise`` compares the held
+noise of a seeded source on transistors with the same prediction.
 The draws come from a xorshift generator with Box-Muller in the model itself,
 seeded for each record, so Icarus and Verilator give the same decisions.
 
@@ -76,8 +83,15 @@ corner and on the same mismatch draw (``benches/blocksim.py``):
      - Differential output slew rate, the smaller of rising and falling
      - transient, the largest step of the loop
    * - NOISE1, NOISE2
-     - Output noise of one transfer, rms
+     - Output noise of one transfer, rms, white part
      - ``.noise``, default solver
+   * - KEPT1, KEPT2
+     - The part of it that the storage pair keeps
+     - ``.noise`` across the connected storage pair
+   * - CARRY1, CARRY2
+     - The part that the summing node carries into the next transfer
+     - ``.noise`` of the summing node times Cp/Ch, Cp from the capacitive
+       feedback factor
    * - CS1A, CS1B, CH1A, CH1B
      - RES1's capacitors per path, Cs1B at mid-code 1000b
      - the extracted array's capacitances on this draw
@@ -125,6 +139,8 @@ in-band SNDR, and ``comparator_offset`` holds every draw within 20 mV.
 Switch charge injection, the input-dependent charge of U2 in the design
 review, clock jitter and the comparators' metastability are not modelled.
 
-``kerbp/model.py`` also embeds a typical set, the figures of these
-simulations at tt, which ``make model`` runs with no simulator other than
-Icarus.
+The typical set (``kerbp/typical.json``) holds the figures of these
+simulations at tt. ``make typical`` writes it from a run of the ``model``
+bench and names that run in it (``benches/typical.py``), and ``make model``,
+the tests and the model's defaults read it, so ``make model`` runs with no
+simulator other than Icarus and prints the run it came from.

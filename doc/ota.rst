@@ -66,7 +66,7 @@ Sizes
      - 64/0.5
      - 500 / 320
    * - Input pair, nfet_01v8_lvt
-     - 20/0.5
+     - 80/0.5
      - 14/0.5
      - 250 / 160 each
    * - PMOS sources, pfet_01v8
@@ -82,7 +82,7 @@ Sizes
      - 40/0.3
      - output branch
    * - NMOS sinks, nfet_01v8 (common-mode control)
-     - 50/0.5
+     - 32/1.0
      - 32/0.5
      - output branch
    * - Common-mode capacitors, cap_mim_m3_1
@@ -90,9 +90,13 @@ Sizes
      - 3 x 3
      - 
    * - vrn reference, nfet_01v8 diode over triode device
-     - 12/0.5 over 1/1.2
+     - 12/0.5 over 1/2.6
      - 12/0.5 over 1/1.2
      - 10 / 10
+   * - Common-mode reference diode, nfet_01v8
+     - 2/1.44
+     - none (ibn)
+     - 10 / 0
    * - vrp reference, pfet_01v8_lvt diode over triode device
      - 1/0.35 over 1/0.6
      - 1/0.35 over 1/0.6
@@ -100,6 +104,15 @@ Sizes
 
 Mirror devices use equal finger widths (2 um NMOS, 4 um PMOS), because the
 kit bins the models by finger width.
+
+OTA1 is sized for noise as well as speed. Its sinks run at gm/ID 6.3 and its
+input pair at 16 (tt), so the sinks' current noise counts for less against
+the input pair's gm. Because the sinks then need about 0.2 V more gate
+voltage than the ibn diode gives, the common-mode capacitors of OTA1 are
+refreshed to a diode at the sinks' own current density (vcmref), and vrn
+comes from a longer triode device. The PMOS sources keep their length,
+because 1 um cost the PMOS booster its headroom at ss_cold and 85 C
+(doc/failures.rst).
 
 Figures
 -------
@@ -164,6 +177,50 @@ Note that the per-side slew current equals the output branch current (about
 240 uA in OTA1 and 150 uA in OTA2), which gives roughly 150 V/us. This is
 short of the 200 V/us target within the current budget, so the resonator
 settling benches must show that the slewing still fits the 18 ns slot.
+
+Noise
+-----
+
+The storage pair keeps part of the amplifier's noise at the end of every
+transfer, and that part enters the resonator's state like an input sample.
+The block simulations measure it directly: ``.noise`` of the ``ota_ac``
+circuit (each resonator's own networks in mid-p1, default solver) at the
+differential voltage across the connected storage pair, output plate less
+summing plate. The summing node's noise is measured the same way, and the
+part that its own capacitance Cp carries into the next transfer is that
+noise times Cp/Ch, with Cp/Ch = 1/beta - 1 - Cs/Ch from the capacitive
+feedback factor beta of the same circuit. Each figure drops its flicker
+part, the density below fs/4 above its value at fs/4, which stays near DC
+and never reaches the channel. ngspice has no periodic noise analysis, so
+these are estimates of the clocked circuit from a static small-signal
+analysis. The bench ``res1_noise`` checks the mechanism with a seeded source
+on transistors (doc/resonator.rst).
+
+.. list-table:: OTA1 in RES1, white part, uV rms differential
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Output
+     - NOISE_TT
+     - NOISE_SS
+     - NOISE_FF
+   * - Kept by the storage pair
+     - KEPT_TT
+     - KEPT_SS
+     - KEPT_FF
+   * - Carried by the summing node
+     - CARRY_TT
+     - CARRY_SS
+     - CARRY_FF
+   * - Feedback factor beta
+     - BETA_TT
+     - BETA_SS
+     - BETA_FF
+
+CONTRIBUTORS
 
 Headroom at ss_cold
 -------------------

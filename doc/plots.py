@@ -48,6 +48,24 @@ def sndr_curve(results, out, label):
     say(f"wrote {out / 'kerbp_sndr.png'}")
 
 
+def position_curve(results, out, label):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        with open(need(results / "spec" / "model" / corner / "positions.csv")) as handle:
+            rows = [(float(row["tone_hz"]), float(row["peak_sndr_db"])) for row in csv.DictReader(handle)]
+        tones, sndrs = zip(*rows)
+        axes.plot(np.array(tones) / 1e6, sndrs, "o-", color=COLOURS[corner], label=corner)
+    axes.axhline(66, color="grey", linestyle="--", linewidth=1)
+    axes.set_xlabel("Tone frequency (MHz)")
+    axes.set_ylabel("Peak SNDR in 200 kHz (dB)")
+    axes.set_title(f"Peak SNDR against tone position (model, {label})", fontsize=10)
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(out / "kerbp_position.png", dpi=90)
+    say(f"wrote {out / 'kerbp_position.png'}")
+
+
 def output_spectrum(results, out, label):
     figure, (wide, short) = plt.subplots(1, 2, figsize=(10, 4))
     stream = spectrum.read_bits_file(need(results / "spec" / "model" / "tt" / "model" / "level_6.txt"))
@@ -110,6 +128,7 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args()
     sndr_curve(arguments.results, arguments.out, arguments.label)
+    position_curve(arguments.results, arguments.out, arguments.label)
     output_spectrum(arguments.results, arguments.out, arguments.label)
     trim_images(arguments.results, arguments.out, arguments.label)
 

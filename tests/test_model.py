@@ -4,8 +4,9 @@ import pytest
 from kerbp import loop, model, spectrum
 
 FS = spectrum.FS
-IDEAL = {"NOISE_ON": 0, "GAIN1": 1e15, "LOOP1": 1e15, "GAIN2": 1e15, "LOOP2": 1e15,
-         "UNITY1": 1e15, "UNITY2": 1e15, "SLEW1": 1e18, "SLEW2": 1e18}
+# the design's nominal capacitors and instants, not the typical set's
+IDEAL = model.NOMINAL | {"NOISE_ON": 0, "GAIN1": 1e15, "LOOP1": 1e15, "GAIN2": 1e15, "LOOP2": 1e15,
+                         "UNITY1": 1e15, "UNITY2": 1e15, "SLEW1": 1e18, "SLEW2": 1e18}
 
 
 @pytest.fixture(scope="module")
@@ -64,16 +65,16 @@ def test_each_trim_bit_adds_its_own_weight(tmp_path, code):
     compiled = model.compile_model(tmp_path, IDEAL | weights)
     count, amplitude, tone, phase = 4000, 0.3, 10.76e6, 0.3
     bits = model.record(compiled, tmp_path, amplitude, tone, count, phase=phase, code=code)
-    cs1b = model.DEFAULTS["CS1B"] + sum(weights[f"TRIM_W{bit}"] * ((code >> bit & 1) - (bit == 3))
+    cs1b = model.NOMINAL["CS1B"] + sum(weights[f"TRIM_W{bit}"] * ((code >> bit & 1) - (bit == 3))
                                         for bit in range(4))
     index = np.arange(count + 4)
     x = amplitude / spectrum.FULL_SCALE_V * np.sin(2 * np.pi * tone * (index + 1) / FS + phase)
     # The record starts one sample into the loop's, so the loop's even
     # samples are the model's path B
-    decisions, _, _ = loop.run(x, g1=cs1b / model.DEFAULTS["CH1B"], g1_b=spectrum.G1)
+    decisions, _, _ = loop.run(x, g1=cs1b / model.NOMINAL["CH1B"], g1_b=spectrum.G1)
     assert np.array_equal(bits, decisions[1:1 + count])
-    linear = model.DEFAULTS["CS1B"] + (code - model.MID_CODE) * weights["TRIM_W0"]
-    decisions, _, _ = loop.run(x, g1=linear / model.DEFAULTS["CH1B"], g1_b=spectrum.G1)
+    linear = model.NOMINAL["CS1B"] + (code - model.MID_CODE) * weights["TRIM_W0"]
+    decisions, _, _ = loop.run(x, g1=linear / model.NOMINAL["CH1B"], g1_b=spectrum.G1)
     assert not np.array_equal(bits, decisions[1:1 + count])
 
 

@@ -14,8 +14,9 @@ import blocksim  # noqa: E402
 import parameters  # noqa: E402
 from kerbp import model, spectrum  # noqa: E402
 
-IDEAL = {"NOISE_ON": 0, "GAIN1": 1e15, "LOOP1": 1e15, "GAIN2": 1e15, "LOOP2": 1e15,
-         "UNITY1": 1e15, "UNITY2": 1e15, "SLEW1": 1e18, "SLEW2": 1e18}
+# the design's nominal capacitors and instants, not the typical set's
+IDEAL = model.NOMINAL | {"NOISE_ON": 0, "GAIN1": 1e15, "LOOP1": 1e15, "GAIN2": 1e15, "LOOP2": 1e15,
+                         "UNITY1": 1e15, "UNITY2": 1e15, "SLEW1": 1e18, "SLEW2": 1e18}
 
 
 @pytest.fixture

@@ -1,4 +1,4 @@
-"""Known-answer tests of the trim search on the real-number model."""
+"""Known-answer tests of the trim search on the real-number model, typical set."""
 
 import numpy as np
 import pytest
@@ -13,7 +13,10 @@ STEP_SECONDS = abs(STEP_IMAGE) / (np.pi * trim.TONE_HZ)
 
 def model_measure(folder, steps):
     """measure(code) on the model compiled with path B late by `steps` trim steps."""
-    compiled = model.compile_model(folder, {"DELAY_B": steps * STEP_SECONDS}, simulator="verilator")
+    # the typical set's paths, path B made the same as path A but late
+    late = {"DELAY_B": model.DEFAULTS["DELAY_A"] + steps * STEP_SECONDS, "TAU_B": model.DEFAULTS["TAU_A"],
+            "CS1B": model.DEFAULTS["CS1A"], "CH1B": model.DEFAULTS["CH1A"]}
+    compiled = model.compile_model(folder, late, simulator="verilator")
     amplitude = model.dbfs_to_volts(trim.LEVEL_DBFS)
 
     def measure(code):
