@@ -23,12 +23,14 @@ STEP = 0.5e-9
 # The source is this many times OTA1's own input noise, so that the solver's
 # error on the held states stays 20 dB below what the source puts there.
 SCALE = 30
-OPTIONS = "method=trap reltol=1e-3 trtol=1 klu"
+# Trapezoidal integration stopped on a time step too small in runs of 300 and
+# 650 ns, with the source and without it, so the transients use gear.
+OPTIONS = "method=gear reltol=1e-3 klu"
 MAX_STEP = 1e-9
 # Transfers are counted per path; each keeps one more reading for its first
 # increment. The held states settle within two transfers of the release.
 SETTLING = 4
-TRANSFERS = 65
+TRANSFERS = 49
 FIRST_P1_SLOT = 3
 CS_OVER_CH = 0.2
 LOW_FREQUENCY = 10e3
@@ -289,9 +291,15 @@ def main():
             source = pwl_values(count, 1.0) * level
             runs[name] = start(transient_deck(netlist_text, res1_ports, copy, source, stop), name, folder / name)
         readings = {}
-        for name, run in runs.items():
-            finish(run, name, folder / name)
-            readings[name] = held_readings(rawfile.read(folder / name / "held.raw"), vddd, slots)
+        try:
+            for name, run in runs.items():
+                finish(run, name, folder / name)
+                readings[name] = held_readings(rawfile.read(folder / name / "held.raw"), vddd, slots)
+        finally:
+            # stop the other run when one fails
+            for run in runs.values():
+                if run.poll() is None:
+                    run.kill()
         say(f"transients done in {time.time() - started:.0f} s")
 
         # Reduce
