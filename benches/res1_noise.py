@@ -20,11 +20,10 @@ from blocksim import (PROBLEMS, SLOT, SimulationError, falling_edge, header, log
 
 SEED = 20261223
 STEP = 0.5e-9
+GRID_OFFSET = 0.3
 # The source is this many times OTA1's own input noise, so that the solver's
 # error on the held states stays 20 dB below what the source puts there.
 SCALE = 30
-# Trapezoidal integration stopped on a time step too small in runs of 300 and
-# 650 ns, with the source and without it, so the transients use gear.
 OPTIONS = "method=gear reltol=1e-3 klu"
 MAX_STEP = 1e-9
 # Transfers are counted per path; each keeps one more reading for its first
@@ -157,7 +156,10 @@ def transient_deck(netlist_text, res1_ports, copy, values, stop):
                 raise NoiseError(f"the resonator line places {words[-1]}")
             line = " ".join([*words[:-1], "noise", "kerbp_res1_noisy"])
         lines.append(line)
-    points = [f"{k * STEP:.6e} {value:.6e}" for k, value in enumerate(values)]
+    # Keep the points off the clock's grid: a point within rounding of a clock
+    # edge, as 1.251 us is, stops the run on a time step too small.
+    times = np.concatenate([[0.0], (np.arange(1, len(values)) + GRID_OFFSET) * STEP])
+    points = [f"{moment:.9e} {value:.6e}" for moment, value in zip(times, values)]
     pwl = [f"+ {' '.join(points[k:k + 8])}" for k in range(0, len(points), 8)]
     saves = " ".join(["v(p1)", *(f"v(xres1.{pair}_{plate})" for pairs in HELD.values()
                                  for pair in pairs for plate in "os")])

@@ -414,3 +414,62 @@ transfer phase until the differential output stays within 0.1% of the step of
 its value 0.1 ns before the falling edge of p2e. The testbench also prints
 ``step_v``, which must be close to 1.05 V (RES1) or 0.66 V (RES2) for the figure
 to mean anything.
+
+Held amplifier noise
+--------------------
+
+OTA1's noise enters the loop through the storage pairs. At the end of a
+transfer the amplifier's output noise n sits on the output. When the storage
+switches open, the pair keeps (1 - beta) n of it, where beta is the feedback
+factor, and beta n stays on the summing nodes. Their own capacitance Cp (switch
+junctions, the amplifier's input gates and wiring) carries that charge into the
+other path's next transfer, where it lands on that path's storage pair as an
+error of (Cp/Ch) beta n. The model adds the kept part to the state of each
+transfer like an input sample (doc/model.rst).
+
+Devices are silent in a transient, so the bench ``res1_noise`` puts a seeded
+source in series with OTA1's inputs to stand in for the amplifier's noise. It
+writes a copy of kerbp_res1 in which the amplifier takes its inputs through two
+controlled sources, +0.5 and -0.5 times the source, and runs that copy with the
+encoder, phase generator, CMFB clocks, summing-side gates, bias and next-stage
+load of the other first-resonator benches. The input sits at 0.8 V through 100
+ohm a side and the decisions are held (da high, db low), which keeps each
+path's state bounded. The source is a PWL through independent normal
+points every 0.5 ns from a fixed seed, sized at 30 times OTA1's input noise
+density near fs/4 from ``.noise``, so that the solver's own error stays well
+below it. The amplifier's real noise is still an estimate from ``.noise`` of the
+transfer phase. This bench checks only how the clocked circuit holds a given
+input noise.
+
+The bench reads the voltage across each path's pair in the middle of the slot
+in which it is held. The pair is connected the other way round at each use, so
+the difference of two successive held values of a path is that transfer's drive
+plus the noise that the transfer put in, and the drive changes sign from one
+transfer to the next. The bench removes the mean of every other difference and
+keeps the rest. The first four transfers of each path after the release are
+skipped, because the held states settle within two. The same transient with
+the source at zero, on the same time points, gives the solver's floor on this
+statistic.
+
+The prediction comes from the ``ota_ac`` circuit in its transfer phase. The
+transfers from 1 V differential at OTA1's input to the held voltage and to the
+summing node are integrated against the PWL's one-sided density, 2 sigma^2 dt
+sinc^4(f dt) for points of rms sigma every dt, to give the kept variance and
+the summing-node variance. Cp/Ch = 1/beta - 1 - Cs/Ch, with beta from the same
+run at 10 kHz and Cs/Ch = 0.2. The predicted variance of one transfer is the
+kept variance plus (Cp/Ch)^2 times the summing-node variance. The row
+``res1_noise_ratio`` holds the measured variance, pooled over both paths,
+within 1 dB of the prediction.
+
+The prediction takes its circuit from ``benches/ota_ac.sp``, so it carries that
+bench's storage load, about half the design's (doc/failures.rst). A lighter
+storage pair lowers beta and raises Cp/Ch, so the prediction reads high until
+``ota_ac`` carries the design's load, and the row means something only then.
+
+The bench has not yet given its figures at tt. Two runs of ``signoff sim
+signoff/kerbp.toml res1_noise --corner tt`` stopped on a time step too small,
+at 648 ns with trapezoidal integration and at 1.251 us with gear, where a PWL
+point fell within rounding of a clock edge. The points now sit 0.3 steps off
+the 0.5 ns grid. Each slot costs about 17 s of CPU at tt, so the 108 slots of
+one transient take about half an hour, and the bench runs its two transients
+side by side.
