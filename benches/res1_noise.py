@@ -15,12 +15,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from kerbp import rawfile, record, spectrum  # noqa: E402
 from kerbp.ngspice import write_spiceinit  # noqa: E402
-from blocksim import (PROBLEMS, SLOT, SimulationError, falling_edge, header, logical_lines, ota_bench,  # noqa: E402
+from blocksim import (CLOCK_DELAY, EDGE, PROBLEMS, SLOT, SimulationError, falling_edge, header, logical_lines, ota_bench,  # noqa: E402
                       phase_lines, placer, printed, read_table, require, resonator_lines, subcircuit)
 
 SEED = 20261223
-STEP = 0.5e-9
-GRID_OFFSET = 0.3
+STEP = SLOT / 46
+GRID_OFFSET = CLOCK_DELAY + EDGE + 0.2e-9
 # The source is this many times OTA1's own input noise, so that the solver's
 # error on the held states stays 20 dB below what the source puts there.
 SCALE = 30
@@ -156,9 +156,10 @@ def transient_deck(netlist_text, res1_ports, copy, values, stop):
                 raise NoiseError(f"the resonator line places {words[-1]}")
             line = " ".join([*words[:-1], "noise", "kerbp_res1_noisy"])
         lines.append(line)
-    # Keep the points off the clock's grid: a point within rounding of a clock
-    # edge, as 1.251 us is, stops the run on a time step too small.
-    times = np.concatenate([[0.0], (np.arange(1, len(values)) + GRID_OFFSET) * STEP])
+    # Keep the points 0.2 ns from every edge of the bench clock: a point within
+    # a picosecond of one stops the run on a time step too small. A slot is
+    # exactly 46 steps, so every edge keeps its place between two points.
+    times = np.concatenate([[0.0], (np.arange(1, len(values)) * STEP + GRID_OFFSET)])
     points = [f"{moment:.9e} {value:.6e}" for moment, value in zip(times, values)]
     pwl = [f"+ {' '.join(points[k:k + 8])}" for k in range(0, len(points), 8)]
     saves = " ".join(["v(p1)", *(f"v(xres1.{pair}_{plate})" for pairs in HELD.values()

@@ -435,7 +435,7 @@ encoder, phase generator, CMFB clocks, summing-side gates, bias and next-stage
 load of the other first-resonator benches. The input sits at 0.8 V through 100
 ohm a side and the decisions are held (da high, db low), which keeps each
 path's state bounded. The source is a PWL through independent normal
-points every 0.5 ns from a fixed seed, sized at 30 times OTA1's input noise
+points every 1/46 of a slot (0.508 ns) from a fixed seed, sized at 30 times OTA1's input noise
 density near fs/4 from ``.noise``, so that the solver's own error stays well
 below it. The amplifier's real noise is still an estimate from ``.noise`` of the
 transfer phase. This bench checks only how the clocked circuit holds a given
@@ -468,8 +468,8 @@ storage pair lowers beta and raises Cp/Ch, so the prediction reads high until
 
 The bench has not yet given its figures at tt. Two runs of ``signoff sim
 signoff/kerbp.toml res1_noise --corner tt`` stopped on a time step too small,
-at 648 ns with trapezoidal integration and at 1.251 us with gear, where a PWL
-point fell within rounding of a clock edge. The points now sit 0.3 steps off
-the 0.5 ns grid. Each slot costs about 17 s of CPU at tt, so the 108 slots of
+at 648 ns with trapezoidal integration and at 1.251 us with gear, each where
+a PWL point fell within a picosecond of a clock edge. The points now come every
+1/46 of a slot (0.508 ns), 0.2 ns clear of every edge of the bench clock. Each slot costs about 17 s of CPU at tt, so the 108 slots of
 one transient take about half an hour, and the bench runs its two transients
 side by side.
