@@ -19,12 +19,12 @@ from blocksim import (CLOCK_DELAY, EDGE, PROBLEMS, SLOT, SimulationError, fallin
                       phase_lines, placer, printed, read_table, require, resonator_lines, subcircuit)
 
 SEED = 20261223
-STEP = SLOT / 46
+STEP = SLOT / 23
 GRID_OFFSET = CLOCK_DELAY + EDGE + 0.2e-9
 # The source is this many times OTA1's own input noise, so that the solver's
 # error on the held states stays 20 dB below what the source puts there.
 SCALE = 30
-OPTIONS = "method=gear reltol=1e-3 klu"
+OPTIONS = "method=trap reltol=1e-3 klu"
 MAX_STEP = 1e-9
 # Transfers are counted per path; each keeps one more reading for its first
 # increment. The held states settle within two transfers of the release.

@@ -18,11 +18,18 @@ transistor block simulations at each corner and gives the peak SNDR and the
 trim. The tester's trim procedure (`kerbp/trim.py`), the decimation and
 spectra (`kerbp/decimate.py`), the encoder's self-checking bench and its
 stock OpenROAD flow, and the datasheet (doc/datasheet.rst) are in.
-`signoff/pending` holds no row of the specification. It lists two faults
-found in benches that are not corrected yet: `ota_ac` loads each OTA with
-about half the design's storage capacitance, which the OTA rows and the
-model's amplifier parameters inherit, and `res1_paths` takes its sharing
-runs after its transient (doc/failures.rst).
+`signoff/pending` holds no row of the specification. It lists the second
+resonator's array, which is not drawn yet, and the 100-sample mismatch run of
+`res1_paths`, which was not repeated after its sharing runs moved to their
+own operating point (doc/failures.rst).
+
+The amplifier bench loads each OTA with its resonator's own networks, so the
+amplifier rows and the model's amplifier parameters are the design's. The
+model takes the noise that the storage pair keeps, and the noise that the
+summing node carries into the next transfer, from `.noise` of that circuit.
+OTA1 was resized for noise and the first resonator's summing-side storage
+switches were made smaller, which raised the model's peak SNDR by about
+2 dB at every corner (doc/ota.rst).
 
 Every figure below says where it comes from: the **model**, the
 **schematic** (hand-written SPICE transistors with junction areas and
@@ -143,10 +150,12 @@ On a fresh machine with the tools listed below, from the project's root:
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && . .venv/bin/activate && make model
 
-sets up the Python package and runs the real-number model on its embedded
-typical parameters in Icarus Verilog, in about half a minute: the SNDR in the
-200 kHz channel at eleven input levels, the peak, the dynamic range and the
--6 dBFS tone against the STF.
+sets up the Python package and runs the real-number model on its typical
+parameters (`kerbp/typical.json`) in Icarus Verilog, in about half a minute:
+the SNDR in the 200 kHz channel at eleven input levels, the peak, the
+dynamic range and the -6 dBFS tone against the STF. It first prints the run
+that the typical parameters came from. `make typical` writes them again from
+the `model` bench at tt (about two minutes).
 
     make tone
 
