@@ -214,8 +214,11 @@ sim``) on commit 0fd4706, on 2026-12-23, with the drawn array's extraction.
 Every sample gave its figures, and the tables below are read from
 ``build/mismatch/summary.csv`` and the corner files beside it. The
 comparators of that run still had their first input pair (8/0.15), so its
-offsets are of that pair. The rest of the circuit is the one signed off.
-In that run the ac runs followed the transient in the same ngspice session.
+offsets are of that pair. Since that run, OTA1 has been resized and the
+summing-side storage switches of RES1 made smaller (doc/ota.rst). The
+trim bench's 40 draws at each corner in CI measure the path figures on
+the present circuit.
+In that run the ac runs followed the transient in the same ngspice run.
 On seeds 1 and 2 at tt, the bench with its own deck for the ac runs (commit
 3446ae7, ``signoff sim signoff/kerbp.toml res1_paths --corner tt --samples
 2``, 2026-12-23) printed every figure except ``cpu_minutes`` exactly as the
@@ -375,9 +378,11 @@ the mean and standard deviation of the path mismatch along that direction.
 The span covers the specification's 3 sigma at both ends at every corner,
 with 4.8 sigma at the shorter end (code 1111b at ss_cold), and every
 sample lies inside it, the largest at 3.58 steps from mid-code. The
-span is off-centre by one step, because codes 0000b and 1111b reach -8 and
-+7 steps. The row ``res1_trim_span`` holds the mean and 3 sigma in steps
-inside that range in CI, on the trim bench's 40 draws at each corner.
+span is off-centre, because codes 0000b and 1111b reach -8.32 and +6.68
+average steps on the drawn array at tt. The rows ``res1_trim_reach`` and
+``res1_trim_span`` hold every draw, and the mean and 3 sigma, as a part of the
+draw's own reach of the end code on its side (-1 to +1), on the trim bench's
+40 draws at each corner in CI.
 
 The image at 10.64 MHz that the mismatch predicts before trim has a median
 of -86.8 dBc at tt, -81.3 dBc at ss_cold and -93.8 dBc at ff_hot, and

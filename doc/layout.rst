@@ -367,7 +367,7 @@ step that the circuit sees. These figures come from solving the extracted
 capacitor network of 2026-12-23 with the unit capacitance that ``res1_caps``
 gives at tt, which reproduces the bench's figures.
 
-The function ``sampling_capacitance`` of ``benches/res1_paths.py`` solves the
+The function ``sampling_capacitance`` of ``benches/blocksim.py`` solves the
 same network with both sides in antiphase, and also counts the 1 fF wire
 loads that ``kerbp_res1`` adds on k1 and m. The same solve with those loads,
 on the extraction of 2026-12-23 and without a run of the bench

@@ -226,12 +226,14 @@ a046f5c. The configuration still doubles every time-out (`patience = 2`).
   of the synthesised netlist to a SPICE subcircuit of kit cells.
 - `model/`: the real-number model of the loop and its testbench.
 - `benches/`: ngspice decks, the command benches (modulator, path A against
-  path B, model, trim, encoder bench and flow), the block simulations that
-  give the model its parameters, and the crossing and Monte Carlo scripts.
+  path B, held amplifier noise, model, trim, encoder bench and flow), the
+  block simulations that give the model its parameters, the writer of the
+  typical parameter set, and the crossing and Monte Carlo scripts.
 - `flow/`: the encoder's stock-flow configuration and constraints.
 - `kerbp/`: the measurement code (spectrum, STF, image, SNDR, record
-  capture, settling, decimation), the trim procedure, the model's runner and
-  the behavioural 1-bit loop.
+  capture, settling, decimation), the trim procedure, the model's runner,
+  its typical parameters (`typical.json`, written by `make typical`) and the
+  behavioural 1-bit loop.
 - `tests/`: its tests, the inputs that the project writes in `tests/cases/`,
   and the planted faults in `tests/faults/`.
 - `layout/`: the gdstk script that draws `kerbp_res1_caps`.
