@@ -117,9 +117,15 @@ because 1 um cost the PMOS booster its headroom at ss_cold and 85 C
 Figures
 -------
 
-The figures below are from schematic transistors, run with ``signoff sim
+The table below is from schematic transistors, run with ``signoff sim
 signoff/kerbp.toml ota_ac`` at each corner and at -40, 27 and 85 C on
-2026-12-22. The two crossings keep the transistors and supply of ss_cold and
+2026-12-22, before the bench carried each resonator's own load and before
+OTA1 was resized for noise, so it is superseded. In the CI run of commit
+7067416 the worst values over both OTAs, the three corners and the three
+temperatures are a DC gain of 85.5 dB (ss_cold, 85 C), a differential phase
+margin of 70.4 deg and a common-mode margin of 61.9 deg (ss_cold, -40 C), and
+a booster margin of 55.6 deg (ff_hot, -40 C). The older runs below were made
+that way. The two crossings keep the transistors and supply of ss_cold and
 ff_hot and move the resistors and capacitors to the opposite extreme
 (``python3 benches/crossings.py --only ss_rc_low ff_rc_high --benches
 ota_ac``). Each range covers both OTAs and the three temperatures. The supply
@@ -196,7 +202,7 @@ these are estimates of the clocked circuit from a static small-signal
 analysis. The bench ``res1_noise`` checks the mechanism with a seeded source
 on transistors (doc/resonator.rst).
 
-.. list-table:: OTA1 in RES1, white part, uV rms differential
+.. list-table:: OTA1 in RES1, white part, uV rms differential (block simulations of the ``model`` bench, CI run of commit 7067416)
    :header-rows: 1
 
    * - Figure
@@ -204,23 +210,50 @@ on transistors (doc/resonator.rst).
      - ss_cold
      - ff_hot
    * - Output
-     - NOISE_TT
-     - NOISE_SS
-     - NOISE_FF
+     - 205
+     - 276
+     - 222
    * - Kept by the storage pair
-     - KEPT_TT
-     - KEPT_SS
-     - KEPT_FF
+     - 70.7
+     - 55.9
+     - 88.2
    * - Carried by the summing node
-     - CARRY_TT
-     - CARRY_SS
-     - CARRY_FF
+     - 45.0
+     - 35.1
+     - 53.0
    * - Feedback factor beta
-     - BETA_TT
-     - BETA_SS
-     - BETA_FF
+     - 0.656
+     - 0.677
+     - 0.637
 
-CONTRIBUTORS
+The flicker part of the held noise, left out above, is 17.5 uV at tt,
+12.8 uV at ss_cold and 22.4 uV at ff_hot. The ten largest devices in the held
+noise (uV rms, the same runs) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt
+     - ss_cold
+   * - Input pair, each (xinp, xinn)
+     - 24.6
+     - 18.9
+   * - NMOS sinks, each (xsnkp, xsnkn)
+     - 23.8, 23.5
+     - 18.5, 18.1
+   * - PMOS sources, each (xsrcp, xsrcn)
+     - 22.6, 22.1
+     - 17.5, 16.9
+   * - PMOS booster input pair (xbpp, xbpn, xina and xinb)
+     - 10.3, 10.1, 10.0, 9.8
+     - 8.4, 8.2 and below
+   * - Summing-side storage switches of path A, pfet (xhxa1, xhxa3)
+     - below 9.8
+     - 8.7, 8.7
+
+Before the resize the sinks led with 45 uV each at tt, ahead of the sources
+(30 uV) and the input pair (26 uV), and OTA1 kept 90 uV and carried 69 uV.
 
 Headroom at ss_cold
 -------------------

@@ -61,40 +61,48 @@ CLKOUT, in the middle of the odd slot, and the output stream is A then B.
 ## Results
 
 Each value is the worst over the corners, temperatures and samples that its
-row names, from the CI run of commit 3edf5d1 on 2026-12-23 (`bash .ci/run`
-on a clean clone, which runs `signoff run` on both configurations). A
-single bench at one corner is run with `signoff sim signoff/kerbp.toml BENCH
---corner C`. "Extracted array" means schematic transistors with the first
-resonator's drawn capacitor array as extracted.
+row names, from the CI run of commit 7067416 on 2026-12-23 (`bash .ci/run`
+on a clean clone with an empty HOME, which runs `signoff run` on both
+configurations). That run ended SIGNOFF FAIL on signoff/kerbp.toml: 3 of the
+trim bench's 120 draws gave no figure, because the amplifier bench found a
+wrong operating point on them (signoff/pending), so `image_after_trim`,
+`res1_trim_reach` and `res1_trim_span` stand in signoff/pending with their
+figures on the other 117 draws and the configuration now ends SIGNOFF OPEN.
+signoff/kerbp_res1_caps.toml ended SIGNOFF PASS. A single bench at one corner
+is run with `signoff sim signoff/kerbp.toml BENCH --corner C`. "Extracted
+array" means schematic transistors with the first resonator's drawn capacitor
+array as extracted.
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| ota_gain | >= 75 dB | 84.3 dB | ss_cold, 85 C | schematic |
-| ota_stability | >= 60 deg | 79.9 deg | ss_cold, -40 C | schematic |
-| cmfb_stability | >= 45 deg | 78.4 deg | ss_cold, -40 C | schematic |
-| booster_stability | >= 45 deg | 55.6 deg | ff_hot, -40 C | schematic |
-| res1_settling | <= 18 ns | 17.02 ns | ss_cold, 85 C | extracted array |
+| ota_gain | >= 75 dB | 85.5 dB | ss_cold, 85 C | extracted array in the amplifier bench |
+| ota_stability | >= 60 deg | 70.4 deg | ss_cold, -40 C | extracted array in the amplifier bench |
+| cmfb_stability | >= 45 deg | 61.9 deg | ss_cold, -40 C | extracted array in the amplifier bench |
+| booster_stability | >= 45 deg | 55.6 deg | ff_hot, -40 C | extracted array in the amplifier bench |
+| res1_settling | <= 18 ns | 10.83 ns | tt, 85 C | extracted array |
 | res2_settling | <= 18 ns | 13.26 ns | ss_cold, 85 C | schematic |
-| function_typical | within ±1 dB | -0.10 dB | tt | extracted array |
-| stf_tone | within ±1 dB | -0.27 dB | ss_cold | extracted array |
-| swing | margin >= 0 mV | 275.6 mV | ff_hot | extracted array |
+| function_typical | within ±1 dB | -0.11 dB | tt | extracted array |
+| stf_tone | within ±1 dB | -0.31 dB | ff_hot | extracted array |
+| swing | margin >= 0 mV | 190.4 mV | ff_hot | extracted array |
 | power | <= 15 mW | 4.47 mW | tt | extracted array |
 | startup | <= 748 ns | 630.8 ns | ss_cold | extracted array |
 | trim_centred | within ±0.5 LSB | 0 LSB | all three | extracted array alone |
-| peak_sndr | >= 66 dB | 71.85 dB | ss_cold | model |
-| peak_sndr_stretch | >= 74 dB | 71.85 dB, missed | ss_cold | model |
-| agreement | within ±1 dB | -0.44 dB | ff_hot | model against extracted array |
-| image_before_trim (40 seeds a corner) | reported | -72.41 dBc | ss_cold | model, transistor mismatch |
-| image_after_trim (40 seeds a corner) | <= -60 dBc | -78.63 dBc | ff_hot | model, transistor mismatch |
-| image_after_trim_stretch | <= -70 dBc | -78.63 dBc | ff_hot | model, transistor mismatch |
+| peak_sndr | >= 66 dB | 74.87 dB | ff_hot | model |
+| peak_sndr_stretch | >= 74 dB | 74.87 dB | ff_hot | model |
+| agreement | within ±1 dB | -0.19 dB | ss_cold | model against extracted array |
+| image_before_trim (40 seeds a corner) | reported | -68.75 dBc on 117 draws | ss_cold | model, transistor mismatch |
+| image_after_trim (40 seeds a corner) | <= -60 dBc | -75.53 dBc on 117 draws, 3 without a figure | ff_hot | model, transistor mismatch |
+| image_after_trim_stretch | <= -70 dBc | -75.53 dBc on 117 draws | ff_hot | model, transistor mismatch |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | Icarus, RTL and gate netlist |
 | logic_route, logic_slack | 0, >= 0 ns | 0, 0.207 ns | slow and fast Liberty | stock OpenROAD flow |
 
-Rows of the project's own:
+The peak SNDR is 76.3 dB at tt and 77.5 dB at ss_cold in the same run, all
+at -1 dBFS. Rows of the project's own:
 
 | Row | Limit | Value | Corner | Source |
 |---|---|---|---|---|
-| tone_side (image of the tone about fs/4) | <= -20 dBc | -29.98 dBc | tt | extracted array |
+| sndr_tone_position (worst of nine tones, 10.61 to 10.79 MHz) | >= 66 dB | 70.23 dB at 10.70 MHz | ff_hot | model |
+| tone_side (image of the tone about fs/4) | <= -20 dBc | -29.63 dBc | tt | extracted array |
 | phase_gap, phase_gap_return | 0.5 to 1 ns | 0.638 ns | ff_hot | schematic |
 | early_lead | 0.2 to 0.5 ns | 0.298 ns | ff_hot | schematic |
 | sampling_skew (systematic) | ±2 ps | +0.002 ps | ss_cold | schematic |
@@ -102,19 +110,27 @@ Rows of the project's own:
 | sample_first | >= 0.05 ns | 0.131 ns | ff_hot | schematic |
 | sample_held | >= 0.1 ns | 0.321 ns | ss_cold | schematic |
 | storage_phases_open | <= 0 ns | -0.644 ns | ff_hot | schematic |
-| summing_side_first | >= 0.05 ns | 0.268 ns | ff_hot | schematic |
+| summing_side_first | >= 0.05 ns | 0.276 ns | ff_hot | schematic |
 | cmclk_match | <= 5 ps | 0.1 ps | ff_hot | schematic |
 | comparator_decision | <= 1 ns | 0.615 ns | ss_cold | schematic |
 | comparator_offset_each (every one of 100 draws a corner) | ±20 mV | -9.26 mV | ff_hot | schematic, mismatch |
 | comparator_offset_spread (mean and 3 sigma, 100 draws a corner) | ±20 mV | 11.55 mV | tt | schematic, mismatch |
-| res1_trim_reach (every one of 40 draws a corner) | -8 to +7 LSB | +3.33 LSB | ss_cold | extracted array, mismatch |
-| res1_trim_span (mean and 3 sigma, 40 draws a corner) | -8 to +7 LSB | -3.17 to +3.62 LSB | ss_cold | extracted array, mismatch |
-| res1_image_before (predicted from the path mismatch, 40 draws a corner) | reported | -70.83 dBc | ss_cold | extracted array, mismatch |
+| res1_trim_reach (every draw, part of the end code's reach) | -1 to +1 | +0.48 on 117 draws | ss_cold | extracted array, mismatch |
+| res1_trim_span (mean and 3 sigma, part of the reach) | -1 to +1 | -0.59 to +0.69 on 117 draws | ss_cold | extracted array, mismatch |
 
-The modulator record reads the 10.867 MHz tone at -0.10 dB (tt), -0.27 dB
-(ss_cold) and -0.09 dB (ff_hot) from the design's linear STF, where the ideal
-1-bit loop reads -0.29 dB. The tone's image about fs/4 reads -30.0 dBc at tt,
--55.8 dBc at ss_cold and -30.4 dBc at ff_hot. A 256-sample record's image bin
+The held-noise bench `res1_noise` (doc/resonator.rst) is not a CI row: on
+one run at tt its seeded transistor transient holds 2.4 dB less noise than
+the model's prediction from the transfer phase, so the model's amplifier
+noise is pessimistic by up to that, and each transient costs 27 CPU minutes.
+
+The modulator record reads the 10.867 MHz tone at -0.11 dB (tt), -0.09 dB
+(ss_cold) and -0.31 dB (ff_hot) from the design's linear STF, where the
+ideal 1-bit loop reads -0.29 dB. The paragraphs below on the tone's image and
+on path A against path B are from the CI run of commit 3edf5d1 and the
+mismatch run of commit 0fd4706, before the amplifier and summing-node
+changes of this release, and are kept as they were.
+
+A 256-sample record's image bin
 says little about the path mismatch. The ideal 1-bit loop, with no mismatch at
 all, gives -56.9 dBc at the median and -29.0 dBc at the worst over 360
 starting phases of the same tone (`benches/loop_image.py`). A fit of each slot
@@ -195,26 +211,27 @@ gdstk (from the package index) and the SKY130 kit in `$PDK_ROOT`.
 
 ## CPU time
 
-From the CI run of commit 3edf5d1 on a clean clone, 2026-12-23 on this
-machine (8 cores), one ngspice thread a run. The whole CI took 35.0 minutes,
-within the 45-minute bound and over the 30-minute aim. `signoff run
-signoff/kerbp.toml` spent 24.3 minutes on its rows and 1.4 on its three
-planted faults, and `signoff run signoff/kerbp_res1_caps.toml` about 4
-minutes, most of it the planted layout fault.
+From the CI run of commit 7067416 on a clean clone, 2026-12-23 on this
+machine (8 cores), one ngspice thread a run. The whole CI took 58.1 minutes,
+over the 45-minute bound of this release and the 30-minute aim. `signoff run
+signoff/kerbp.toml` spent 44.2 minutes on its rows and 2.8 on its three
+planted faults, and `signoff run signoff/kerbp_res1_caps.toml` about 5
+minutes. The amplifier bench now carries both resonators' networks, the
+trim bench adds an offset search and an SNDR record a draw, and the model
+bench sweeps nine tone positions.
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| modulator (swing sweep, 288-sample record, block simulations and model), CPU | 14.97 min | 14.89 min | 14.49 min |
-| model (block simulations and the sweep of eleven levels), CPU | 0.74 min | 0.81 min | 0.69 min |
-| trim, one draw (block simulations, Verilator build, 7 records), CPU | 0.69 to 0.96 min, 0.80 on average over the 120 draws | | |
+| modulator (swing sweep, 288-sample record, block simulations and model), CPU | 21.72 min | 22.13 min | 21.82 min |
+| model (block simulations, eleven levels and nine tone positions), CPU | 1.33 min | 1.97 min | 1.33 min |
+| trim, one draw (block simulations, offset search, Verilator build, 8 records), CPU | 1.48 to 2.24 min | 1.49 to 2.54 min | 1.23 to 2.02 min |
 | encoder_flow, wall | about 75 s, once | | |
 
 The modulator record uses trapezoidal integration, which halved its CPU time
 against gear with smaller errors against a tight reference (design review,
-T5). In this run the record and the model's block simulations together
-stayed just inside the record's 15-minute budget on a fully loaded machine,
-where the record alone took 15.9 to 17.5 CPU minutes in the CI run of
-a046f5c. The configuration still doubles every time-out (`patience = 2`).
+T5). The record and the model's block simulations together now take about
+22 CPU minutes a corner on a fully loaded machine, over the record's
+15-minute budget. The configuration doubles every time-out (`patience = 2`).
 
 ## Layout of the project
 
