@@ -110,7 +110,9 @@ Electrical characteristics
 --------------------------
 
 Limits are the specification's. Each value is the worst over the corners and
-temperatures that its row names, from the CI run of commit 3edf5d1 on 2026-12-23.
+temperatures that its row names, from the CI run of commit 7067416 on 2026-12-23.
+The trim figures are over 117 of the 120 draws, because 3 draws gave no
+figure (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -123,32 +125,32 @@ temperatures that its row names, from the CI run of commit 3edf5d1 on 2026-12-23
      - Source
    * - Peak SNDR in the 200 kHz channel
      - at least 66 dB (74 dB stretch)
-     - 71.85 dB
-     - ss_cold
+     - 74.87 dB
+     - ff_hot
      - model
-   * - Dynamic range
+   * - Peak SNDR at the worst of nine tones, 10.61 to 10.79 MHz
      -
-     - 73.4 dB
+     - 70.23 dB (10.70 MHz)
      - ff_hot
      - model
    * - Tone at 10.867 MHz, -6 dBFS, against the STF
      - within 1 dB
-     - -0.27 dB
-     - ss_cold
+     - -0.31 dB
+     - ff_hot
      - extracted array
    * - Model against transistors on that tone
      - within 1 dB
-     - -0.44 dB
-     - ff_hot
+     - -0.19 dB
+     - ss_cold
      - model and extracted array
    * - Image at 10.64 MHz before trim, 40 seeds a corner
      - reported
-     - -72.4 dBc
+     - -68.8 dBc
      - ss_cold
      - model with transistor mismatch
    * - Image at 10.64 MHz after trim, 40 seeds a corner
      - at most -60 dBc (-70 dBc stretch)
-     - -78.6 dBc
+     - -75.5 dBc
      - ff_hot
      - model with transistor mismatch
    * - Power from every supply and reference
@@ -158,17 +160,17 @@ temperatures that its row names, from the CI run of commit 3edf5d1 on 2026-12-23
      - extracted array
    * - Amplifier DC gain with its resonator load
      - at least 75 dB
-     - 84.3 dB
+     - 85.5 dB
      - ss_cold, 85 C
-     - schematic
+     - extracted array in the amplifier bench
    * - Resonator settling to 0.1% from the phase edge
      - at most 18 ns
-     - 17.02 ns
-     - ss_cold, 85 C (RES1)
+     - 13.26 ns
+     - ss_cold, 85 C (RES2)
      - extracted array (RES1), schematic (RES2)
    * - Resonator outputs inside the 60 dB-gain swing
      - margin at least 0 mV
-     - 275.6 mV
+     - 190.4 mV
      - ff_hot
      - extracted array
    * - Start-up from the supply ramp
@@ -177,9 +179,12 @@ temperatures that its row names, from the CI run of commit 3edf5d1 on 2026-12-23
      - ss_cold
      - extracted array
 
-The amplifiers' noise in the model is an estimate from
-``.noise`` of the amplifier in its transfer phase, because ngspice has no
-periodic noise analysis. The model's kT/C noise is computed from the drawn
+The amplifiers' noise in the model is an estimate from ``.noise`` of each
+resonator in its transfer phase (the part that the storage pair keeps and
+the part that the summing node carries into the next transfer), because
+ngspice has no periodic noise analysis. A seeded transistor run of the first
+resonator held 2.4 dB less noise than that estimate predicts (doc/resonator.rst),
+so the model's SNDR is on the pessimistic side. The model's kT/C noise is computed from the drawn
 capacitors at the corner's temperature.
 
 Curves
@@ -188,18 +193,25 @@ Curves
 .. image:: kerbp_sndr.png
 
 SNDR against input level at 10.76 MHz, 65536 samples a point, in the 200 kHz
-channel (model, the CI run of commit 3edf5d1 on 2026-12-23).
+channel (model, the CI run of commit 7067416 on 2026-12-23).
+
+.. image:: kerbp_position.png
+
+Peak SNDR against tone position, the best of -3, -2 and -1 dBFS at each of
+nine tones (model, the same run). The loop's third harmonic folds to fs/4
+minus three times the tone's offset, into the channel for tones within about
+33 kHz of fs/4, where the peak is lowest.
 
 .. image:: kerbp_spectrum.png
 
 Output spectrum. Left: the model at -6 dBFS, decimated to the channel. Right:
 the 256-sample tone record of the transistors and of the model on the same
-stimulus at tt (the CI run of commit 3edf5d1 on 2026-12-23).
+stimulus at tt (the CI run of commit 7067416 on 2026-12-23).
 
 .. image:: kerbp_trim.png
 
 Image at 10.64 MHz before (open) and after (filled) trim, 40 mismatch seeds
-at each corner (model with each seed's transistor mismatch, the CI run of commit 3edf5d1 on 2026-12-23).
+at each corner (model with each seed's transistor mismatch, the CI run of commit 3edf5d1 on 2026-12-23, before the amplifier and summing-node changes; the run of 7067416 left three draws without a figure, so the plot was not made again).
 
 Trim procedure
 --------------

@@ -381,3 +381,21 @@ Mismatch tables from the old order
   because a sample of ``res1_paths`` now costs about 3.9 CPU minutes, 20 CPU
   hours for 100 samples at each corner. The tables of doc/corners.rst come
   from the run of commit 0fd4706.
+
+Wrong operating point of the amplifier bench on three draws
+  In the CI run of commit 7067416, 3 of the trim bench's 120 draws (tt
+  samples 25 and 33, ss_cold sample 4) stopped in their block simulation:
+  the ``ota_ac`` circuit's operating point put OTA1's summing nodes at
+  0.37 V and -0.38 V (tt sample 25), outside what its DC servos allow, and
+  the amplifier's gain at 41 dB, so no loop crossing was found. A
+  ``.nodeset`` of the summing nodes at vcmi gave the right point in a deck
+  that ran the operating point alone, but not in the bench's own deck, so it
+  was not kept. The rows that read those draws are listed in
+  ``signoff/pending`` with their figures on the other 117 draws. Not
+  corrected yet.
+
+Held noise against its prediction
+  The seeded transistor run of ``res1_noise`` at tt holds 2.4 dB less noise
+  than the transfer-phase prediction (doc/resonator.rst). The cause is not
+  found yet. Its transients take 27 CPU minutes or more each, so it is not a
+  CI row.
