@@ -30,40 +30,33 @@ def need(path):
     return path
 
 
-def sndr_curve(results, out, label):
+def corner_curves(results, table, columns, scale, xlabel, ylabel, title, name, out):
+    """One curve a corner from a CSV that the model bench writes."""
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
-        with open(need(results / "spec" / "model" / corner / "sweep.csv")) as handle:
-            rows = [(float(row["level_dbfs"]), float(row["sndr_db"])) for row in csv.DictReader(handle)]
-        levels, sndrs = zip(*rows)
-        axes.plot(levels, sndrs, "o-", color=COLOURS[corner], label=corner)
+        with open(need(results / "spec" / "model" / corner / table)) as handle:
+            rows = [(float(row[columns[0]]) * scale, float(row[columns[1]])) for row in csv.DictReader(handle)]
+        axes.plot(*zip(*rows), "o-", color=COLOURS[corner], label=corner)
     axes.axhline(66, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("Input level (dBFS), 10.76 MHz")
-    axes.set_ylabel("SNDR in 200 kHz (dB)")
-    axes.set_title(f"SNDR against input level (model, {label})", fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
-    figure.savefig(out / "kerbp_sndr.png", dpi=90)
-    say(f"wrote {out / 'kerbp_sndr.png'}")
+    figure.savefig(out / name, dpi=90)
+    say(f"wrote {out / name}")
+
+
+def sndr_curve(results, out, label):
+    corner_curves(results, "sweep.csv", ("level_dbfs", "sndr_db"), 1, "Input level (dBFS), 10.76 MHz",
+                  "SNDR in 200 kHz (dB)", f"SNDR against input level (model, {label})", "kerbp_sndr.png", out)
 
 
 def position_curve(results, out, label):
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for corner in CORNERS:
-        with open(need(results / "spec" / "model" / corner / "positions.csv")) as handle:
-            rows = [(float(row["tone_hz"]), float(row["peak_sndr_db"])) for row in csv.DictReader(handle)]
-        tones, sndrs = zip(*rows)
-        axes.plot(np.array(tones) / 1e6, sndrs, "o-", color=COLOURS[corner], label=corner)
-    axes.axhline(66, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("Tone frequency (MHz)")
-    axes.set_ylabel("Peak SNDR in 200 kHz (dB)")
-    axes.set_title(f"Peak SNDR against tone position (model, {label})", fontsize=10)
-    axes.grid(True, alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(out / "kerbp_position.png", dpi=90)
-    say(f"wrote {out / 'kerbp_position.png'}")
+    corner_curves(results, "positions.csv", ("tone_hz", "peak_sndr_db"), 1e-6, "Tone frequency (MHz)",
+                  "Peak SNDR in 200 kHz (dB)", f"Peak SNDR against tone position (model, {label})",
+                  "kerbp_position.png", out)
 
 
 def output_spectrum(results, out, label):
