@@ -18,10 +18,13 @@ transistor block simulations at each corner and gives the peak SNDR and the
 trim. The tester's trim procedure (`kerbp/trim.py`), the decimation and
 spectra (`kerbp/decimate.py`), the encoder's self-checking bench and its
 stock OpenROAD flow, and the datasheet (doc/datasheet.rst) are in.
-`signoff/pending` holds no row of the specification. It lists the second
-resonator's array, which is not drawn yet, and the 100-sample mismatch run of
-`res1_paths`, which was not repeated after its sharing runs moved to their
-own operating point (doc/failures.rst).
+`signoff/pending` lists the second resonator's array, which is not drawn
+yet, the 100-sample mismatch run of `res1_paths`, which was not repeated
+after its sharing runs moved to their own operating point, the held-noise
+check `res1_noise`, which misses its aim, and the specification's row
+`image_after_trim` with the project's `res1_trim_reach` and
+`res1_trim_span`, because 3 of the trim bench's 120 draws give no figure
+(doc/failures.rst).
 
 The amplifier bench loads each OTA with its resonator's own networks, so the
 amplifier rows and the model's amplifier parameters are the design's. The
