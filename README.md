@@ -31,8 +31,11 @@ amplifier rows and the model's amplifier parameters are the design's. The
 model takes the noise that the storage pair keeps, and the noise that the
 summing node carries into the next transfer, from `.noise` of that circuit.
 OTA1 was resized for noise and the first resonator's summing-side storage
-switches were made smaller, which raised the model's peak SNDR by about
-2 dB at every corner (doc/ota.rst).
+switches were made smaller (doc/ota.rst). On the corrected bench this raised
+the model's peak SNDR from 74.07, 75.68 and 73.78 dB (`signoff sim
+signoff/kerbp.toml model` at tt, ss_cold and ff_hot on commit 7ca8496 with
+the bench and model changes in the working tree) to 76.28, 77.49 and
+74.87 dB (the CI run of 7067416).
 
 Every figure below says where it comes from: the **model**, the
 **schematic** (hand-written SPICE transistors with junction areas and
