@@ -34,7 +34,7 @@ OTA1 was resized for noise and the first resonator's summing-side storage
 switches were made smaller (doc/ota.rst). On the corrected bench this raised
 the model's peak SNDR from 74.07, 75.68 and 73.78 dB (`signoff sim
 signoff/kerbp.toml model` at tt, ss_cold and ff_hot on commit 7ca8496 with
-the bench and model changes in the working tree) to 76.28, 77.49 and
+the bench and model changes in the working tree) to 76.88, 77.49 and
 74.87 dB (the CI run of 7067416).
 
 Every figure below says where it comes from: the **model**, the
@@ -102,7 +102,7 @@ array as extracted.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | | Icarus, RTL and gate netlist |
 | logic_route, logic_slack | 0, >= 0 ns | 0, 0.207 ns | slow and fast Liberty | stock OpenROAD flow |
 
-The peak SNDR is 76.3 dB at tt and 77.5 dB at ss_cold in the same run, all
+The peak SNDR is 76.88 dB at tt and 77.49 dB at ss_cold in the same run, all
 at -1 dBFS. Rows of the project's own:
 
 | Row | Limit | Value | Corner | Source |
