@@ -253,7 +253,10 @@ noise (uV rms, the same runs) are:
      - 8.7, 8.7
 
 Before the resize the sinks led with 45 uV each at tt, ahead of the sources
-(30 uV) and the input pair (26 uV), and OTA1 kept 90 uV and carried 69 uV.
+(30 uV) and the input pair (26 uV), and OTA1 kept 90 uV and carried 69 uV
+(ngspice on the block simulations' own ``ota_ac`` deck at tt with the
+earlier OTA1 and wide summing-side switches, schematic transistors and the
+extracted array, 2026-12-23).
 
 Headroom at ss_cold
 -------------------

@@ -125,3 +125,59 @@ def test_trim_weights_are_each_group_bit_zero_first():
     assert weights == pytest.approx([1.1e-15, 2.2e-15, 3.5e-15, 7.0e-15], rel=1e-9)
     middle = blocksim.sampling_capacitance(network, values, "b", blocksim.MID_CODE)
     assert middle == pytest.approx(490e-15 + 7.0e-15, rel=1e-9)
+
+
+def test_white_noise_splits_flicker_below_fs4():
+    # flat 10 nV/rtHz to 1 GHz, plus 1/f below a 1 MHz corner
+    frequency = np.logspace(3, 9, 6001)
+    white = 10e-9
+    density = white * np.sqrt(1 + 1e6 / frequency)
+    kept, flicker = blocksim.white_noise(frequency, density)
+    quarter = blocksim.spectrum.FS / 4
+    capped = white ** 2 * (1 + 1e6 / quarter) * (quarter - 1e3)
+    above = white ** 2 * (1e9 - quarter + 1e6 * np.log(1e9 / quarter))
+    total = white ** 2 * (1e9 - 1e3 + 1e6 * np.log(1e9 / 1e3))
+    assert kept == pytest.approx(np.sqrt(capped + above), rel=1e-3)
+    assert flicker == pytest.approx(np.sqrt(total - capped - above), rel=0.01)
+
+
+def test_white_noise_of_a_flat_density_has_no_flicker():
+    frequency = np.logspace(3, 9, 601)
+    kept, flicker = blocksim.white_noise(frequency, np.full_like(frequency, 5e-9))
+    assert kept == pytest.approx(5e-9 * np.sqrt(1e9 - 1e3), rel=1e-6)
+    assert flicker == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (np.logspace(3, 6, 100), np.full(100, 1e-9)),              # stops short of fs/4
+    (np.logspace(3, 9, 100), np.full(99, 1e-9)),               # lengths differ
+    (np.logspace(3, 9, 100)[::-1], np.full(100, 1e-9)),        # falling frequencies
+    (np.logspace(3, 9, 100), np.r_[np.full(99, 1e-9), np.nan]),
+])
+def test_white_noise_refuses_a_garbled_spectrum(frequency, density):
+    with pytest.raises(blocksim.SimulationError):
+        blocksim.white_noise(frequency, density)
+
+
+def test_feedback_factor_reads_summing_over_output(tmp_path):
+    frequency = np.logspace(1, 10, 217)
+    back = np.full(frequency.shape, 0.6 * 3e3, dtype=complex)
+    forward = np.full(frequency.shape, 3e3, dtype=complex)
+    write_table(tmp_path / "ota1_voltage.txt", {"frequency": frequency, "back_re": back.real, "back_im": back.imag,
+                                                "forward_re": forward.real, "forward_im": forward.imag})
+    assert blocksim.feedback_factor(tmp_path, 1) == pytest.approx(0.6)
+    write_table(tmp_path / "ota2_voltage.txt", {"frequency": frequency, "back_re": 3 * forward.real,
+                                                "back_im": back.imag, "forward_re": forward.real,
+                                                "forward_im": forward.imag})
+    with pytest.raises(blocksim.SimulationError, match="feedback factor"):
+        blocksim.feedback_factor(tmp_path, 2)
+
+
+def test_contributors_rank_device_totals_in_either_order():
+    parts = {"onoise_total.m.xcore1.xinp.msky130_fd_pr__nfet_01v8_lvt": 2e-5,
+             "onoise_total.m.xcore1.xinp.msky130_fd_pr__nfet_01v8_lvt.id": 1.9e-5,
+             "onoise_total.m.xcore1.xinp.msky130_fd_pr__nfet_01v8_lvt.1overf": 0.5e-5,
+             "onoise_total.m.xcore1.xsnkp.msky130_fd_pr__nfet_01v8": 3e-5}
+    for ordered in (parts, dict(reversed(list(parts.items())))):
+        ranked = blocksim.contributors(ordered)
+        assert ranked == [("xcore1.xsnkp", 3e-5), ("xcore1.xinp", 2e-5)]
